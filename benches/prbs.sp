@@ -1,0 +1,28 @@
+* welkin-rx PRBS7 at 500 Mb/s
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include design/welkin_rx.spice
+.include benches/supply.inc
+.include benches/receiver.inc
+
+* 0 to 40 uA at 0.4 A/W, 20 uA mean before the pattern
+.include benches/prbs7.inc
+
+.control
+set num_threads=1
+save v(outp) v(outn) vdd#branch
+
+* run from the settled loop at the mean
+tran 5p 520n 0 20p
+
+* average supply power over the second period
+meas tran supply avg vdd#branch from=256n to=510n
+let power_mw = -supply*v(vdd)[0]*1e3
+echo "power_mw = $&power_mw"
+
+* hand the difference to the eye script
+let vdiff = v(outp)-v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata eye.dat vdiff
+.endc
+.end

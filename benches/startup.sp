@@ -1,0 +1,55 @@
+* welkin-rx start-up
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include design/welkin_rx.spice
+.include benches/supply.inc
+.include benches/receiver.inc
+
+* dark photodiode and a test pulse after settling
+.param pulse_at=5n
+Iph 0 in dc 0
+Ipulse 0 in dc 0 pulse(0 10u {pulse_at} 100p 100p 1n 1)
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+
+* take the live operating point and its pulse response
+op
+let live_diff = v(outp) - v(outn)
+let live_common = (v(outp) + v(outn))/2
+set live_diff = "$&live_diff"
+set live_common = "$&live_common"
+tran 5p 20n 0 20p
+let response = abs(v(outp) - v(outn) - $live_diff)
+meas tran live_peak max response from=5n to=15n
+set live_peak = "$&live_peak"
+
+* ramp the supply from every node at 0 V, pulse after 35 us
+alterparam supply_start = 0
+alterparam pulse_at = 35u
+reset
+tran 1n 40u 0 5n uic
+let deviation = abs(v(outp) - v(outn) - $live_diff)
+let common = (v(outp) + v(outn))/2
+meas tran worst max deviation from=1u to=34u
+meas tran final_deviation find deviation at=34u
+meas tran final_common avg common from=33u to=34u
+meas tran pulse_peak max deviation from=35u to=35.01u
+let common_error = abs(final_common - $live_common)
+let pulse_ratio = pulse_peak/$live_peak
+echo "startup: final error $&final_deviation V, common mode off by $&common_error V, pulse ratio $&pulse_ratio"
+
+* judge against the live state, not against its own final value
+if final_deviation > 3m or common_error > 20m or pulse_ratio < 0.8 or pulse_ratio > 1.25
+  echo "startup: the receiver did not reach its live operating point"
+else
+  if worst < 3m
+    let settle_us = 0
+  else
+    meas tran settled when deviation=3m cross=last from=1u to=34u
+    let settle_us = (settled - 1u)*1e6
+  end
+  echo "settle_us = $&settle_us"
+end
+.endc
+.end

@@ -1,0 +1,28 @@
+* Supply, bias, trim pins and next stage
+
+* supply and bias references, ramped from 0 when supply_start is 0
+.param supply_start=1
+Vdd vdd 0 dc {vdd} pwl(0 {supply_start*vdd} 1u {vdd})
+Inc vdd ib_nc dc 10u pwl(0 {supply_start*10u} 1u 10u)
+Ipa vdd ib_pa dc 10u pwl(0 {supply_start*10u} 1u 10u)
+Ioc vdd ib_oc dc 10u pwl(0 {supply_start*10u} 1u 10u)
+Idac vdd ib_dac dc 1u pwl(0 {supply_start*1u} 1u 1u)
+
+* trim pins through the driver's resistance, code 0 unless altered
+Vtrim_s drive_s 0 dc 0
+Vtrim_m4 drive_m4 0 dc 0
+Vtrim_m3 drive_m3 0 dc 0
+Vtrim_m2 drive_m2 0 dc 0
+Vtrim_m1 drive_m1 0 dc 0
+Vtrim_m0 drive_m0 0 dc 0
+Rtrim_s drive_s trim_s 1k
+Rtrim_m4 drive_m4 trim_m4 1k
+Rtrim_m3 drive_m3 trim_m3 1k
+Rtrim_m2 drive_m2 trim_m2 1k
+Rtrim_m1 drive_m1 trim_m1 1k
+Rtrim_m0 drive_m0 trim_m0 1k
+
+* next stage, on its own supply and left out of power
+Vload vload 0 dc {vdd} pwl(0 {supply_start*vdd} 1u {vdd})
+Iload vload ib_load dc 10u pwl(0 {supply_start*10u} 1u 10u)
+Xload outp outn loadp loadn vload 0 ib_load postamp

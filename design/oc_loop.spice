@@ -1,0 +1,56 @@
+* Offset-cancellation loop
+.subckt oc_loop sp sn filt ctl ret retr vdd vss ib_oc
+
+* reference diode and bias branches
+* A 20k source resistor in the reference and in the fixed sink keeps the fixed sink quiet and matched.
+xnref ib_oc ib_oc nref_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xrnref nref_s vss vss sky130_fd_pr__res_high_po w=1 l=60
+xnpb pbias ib_oc npb_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xrnpb npb_s vss vss sky130_fd_pr__res_high_po w=1 l=60
+xntb tbias ib_oc ntb_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrntb ntb_s vss vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+
+* source bias diode
+xppb pbias pbias ppb_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xrppb vdd ppb_s vss sky130_fd_pr__res_high_po w=1 l=106.5
+
+* tail bias diode
+xptb tbias tbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
+
+* input resistors
+xrinp sp gp vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrinn sn gn vss sky130_fd_pr__res_high_po w=0.35 l=49
+
+* sense OTA
+* The pair sits in its own n-well tied to the tail, which keeps the tail out of triode at slow_cold.
+xptail tail tbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 ad=6.96 as=6.96 pd=49.7 ps=49.7
+xpin1 dpos gp tail tail sky130_fd_pr__pfet_01v8_lvt w=22 l=10 nf=2 ad=6.38 as=6.38 pd=45.2 ps=45.2
+xpin2 filt gn tail tail sky130_fd_pr__pfet_01v8_lvt w=22 l=10 nf=2 ad=6.38 as=6.38 pd=45.2 ps=45.2
+* The 200k resistors cut the mirror's flicker and channel noise, which would otherwise dominate the loop noise.
+xnld1 dpos dpos nld1_s vss sky130_fd_pr__nfet_01v8 w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnld2 filt dpos nld2_s vss sky130_fd_pr__nfet_01v8 w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrnld1 nld1_s vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrnld2 nld2_s vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* filter capacitor, about 10 pF
+xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* controlled sink
+xnret ret ctl nret_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xrnret nret_s vss vss sky130_fd_pr__res_high_po w=1 l=20
+
+* fixed sink with filtered gate
+xrfg ib_oc nfix_g vss sky130_fd_pr__res_high_po w=0.35 l=250
+xcfg nfix_g vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xnretr retr nfix_g nretr_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xrnretr nretr_s vss vss sky130_fd_pr__res_high_po w=1 l=60
+
+* matched sources into ret and retr
+xpret ret pbias pret_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xrpret vdd pret_s vss sky130_fd_pr__res_high_po w=1 l=106.5
+xpretr retr pbias pretr_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xrpretr vdd pretr_s vss sky130_fd_pr__res_high_po w=1 l=106.5
+
+Cwire_ret ret vss 20f
+Cwire_retr retr vss 20f
+.ends

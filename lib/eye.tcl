@@ -1,0 +1,140 @@
+# Deterministic eye of a PRBS response
+package provide welkin::eye 1.0
+
+namespace eval eye {}
+
+# Read a two-column waveform (time, value) written by ngspice wrdata
+proc eye::read_waveform {path} {
+    if {![file readable $path]} {
+        error "eye: no waveform file $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+
+    set times {}
+    set values {}
+    set header 1
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {$header && ![string is double -strict [lindex $fields 0]]} {
+            set header 0
+            continue
+        }
+        set header 0
+        if {[llength $fields] < 2} {
+            error "eye: short line in $path: $line"
+        }
+        lassign $fields time value
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "eye: unreadable line in $path: $line"
+        }
+        if {[llength $times] && $time < [lindex $times end]} {
+            error "eye: time runs backwards in $path at $time"
+        }
+        lappend times $time
+        lappend values $value
+    }
+    if {[llength $times] < 2} {
+        error "eye: no samples in $path"
+    }
+    return [list $times $values]
+}
+
+# Sample the waveform at sorted times by linear interpolation
+proc eye::sample {times values instants} {
+    set count [llength $times]
+    set index 0
+    set result {}
+    foreach instant $instants {
+        if {$instant < [lindex $times 0] || $instant > [lindex $times end]} {
+            error "eye: sample time $instant lies outside the waveform"
+        }
+        while {$index < $count - 2 && [lindex $times [expr {$index + 1}]] < $instant} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        if {$t1 == $t0} {
+            lappend result $v1
+        } else {
+            lappend result [expr {$v0 + ($v1 - $v0) * ($instant - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $result
+}
+
+# Measure the eye of the bits that start at first, one UI each
+#
+# Every delay from -0.5 UI to span UI in steps of 1/phases UI is tried. A bit is read
+# as one above a 0 V threshold. The eye is the longest run of delays with no error.
+proc eye::measure {times values bits first ui {phases 50} {span 4.0}} {
+    if {[llength $bits] == 0} {
+        error "eye: empty bit pattern"
+    }
+    set step [expr {double($ui) / $phases}]
+    set start [expr {int(round(-0.5 * $phases))}]
+    set stop [expr {int(round($span * $phases))}]
+
+    # resample once on a grid of 1/phases UI
+    set instants {}
+    set last [expr {[llength $bits] * $phases + $stop - $start}]
+    for {set i 0} {$i < $last} {incr i} {
+        lappend instants [expr {$first + ($start + $i) * $step}]
+    }
+    set grid [sample $times $values $instants]
+
+    set errors {}
+    set heights {}
+    for {set k 0} {$k < $stop - $start} {incr k} {
+        set wrong 0
+        set lowest_one Inf
+        set highest_zero -Inf
+        set n 0
+        foreach bit $bits {
+            set value [lindex $grid [expr {$n * $phases + $k}]]
+            if {$bit} {
+                if {$value <= 0} { incr wrong }
+                if {$value < $lowest_one} { set lowest_one $value }
+            } else {
+                if {$value > 0} { incr wrong }
+                if {$value > $highest_zero} { set highest_zero $value }
+            }
+            incr n
+        }
+        lappend errors $wrong
+        lappend heights [expr {$lowest_one - $highest_zero}]
+    }
+
+    # find the longest error-free run of delays
+    set best_length 0
+    set best_first -1
+    set run_length 0
+    for {set i 0} {$i < [llength $errors]} {incr i} {
+        if {[lindex $errors $i] == 0} {
+            incr run_length
+            if {$run_length > $best_length} {
+                set best_length $run_length
+                set best_first [expr {$i - $run_length + 1}]
+            }
+        } else {
+            set run_length 0
+        }
+    }
+
+    # take the centre of that run, or the most open delay when the eye is closed
+    set best_height [tcl::mathfunc::max {*}$heights]
+    if {$best_length > 0} {
+        set centre [expr {$best_first + $best_length / 2}]
+    } else {
+        set centre [lsearch -exact $heights $best_height]
+    }
+    return [dict create \
+        height $best_height \
+        width [expr {double($best_length) / $phases}] \
+        errors [lindex $errors $centre] \
+        delay [expr {($start + $centre) * $step}]]
+}

@@ -1,0 +1,48 @@
+# Interactive ngspice session
+package provide welkin::session 1.0
+
+namespace eval session {
+    variable marker "@@welkin-done@@"
+}
+
+# Start ngspice in pipe mode on a deck, copying all it prints to a log
+proc session::start {deck log} {
+    if {[auto_execok ngspice] eq ""} {
+        error "session: ngspice is not on the PATH"
+    }
+    set channel [open [list |ngspice -p $deck 2>@1] r+]
+    fconfigure $channel -buffering line -blocking 1
+    set logfile [open $log w]
+    set session [dict create channel $channel log $logfile]
+    command $session "set num_threads=1"
+    return $session
+}
+
+# Send one command and return what ngspice printed for it
+proc session::command {session text} {
+    variable marker
+    set channel [dict get $session channel]
+    set logfile [dict get $session log]
+    puts $channel $text
+    puts $channel "echo $marker"
+    set lines {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            error "session: ngspice stopped during '$text'"
+        }
+        puts $logfile $line
+        if {[string trim $line] eq $marker} break
+        lappend lines $line
+    }
+    flush $logfile
+    return [join $lines "\n"]
+}
+
+# Quit ngspice and close the log
+proc session::stop {session} {
+    set channel [dict get $session channel]
+    catch {puts $channel quit; flush $channel}
+    catch {read $channel}
+    catch {close $channel}
+    close [dict get $session log]
+}

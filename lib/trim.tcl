@@ -1,0 +1,119 @@
+# Offset trim search
+package provide welkin::trim 1.0
+
+namespace eval trim {
+    variable full_scale 31
+}
+
+# Map a signed code to pin levels: trim_s high for negative codes, m4 the MSB
+proc trim::pins {code} {
+    variable full_scale
+    if {![string is integer -strict $code] || abs($code) > $full_scale} {
+        error "trim: code $code is outside -$full_scale..$full_scale"
+    }
+    set magnitude [expr {abs($code)}]
+    set levels [dict create trim_s [expr {$code < 0 ? 1 : 0}]]
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        dict set levels trim_m$bit [expr {($magnitude >> $bit) & 1}]
+    }
+    return $levels
+}
+
+# Read "name = number" from simulator output, refusing a fallback or an error
+proc trim::read_value {text name} {
+    if {[regexp -nocase {transient op} $text]} {
+        error "trim: operating point did not converge (transient op fallback)"
+    }
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error:} $line]} {
+            error "trim: simulator error: [string trim $line]"
+        }
+    }
+    set pattern "(?n)^\\s*[string map {( \\( ) \\) . \\.} $name]\\s*=\\s*(\\S+)\\s*$"
+    if {![regexp $pattern $text -> value]} {
+        error "trim: no value of $name in the simulator output"
+    }
+    if {![string is double -strict $value]} {
+        error "trim: value of $name is not a number: $value"
+    }
+    return $value
+}
+
+# Find the code with the smallest offset by successive approximation
+#
+# measure is a command prefix that takes a signed code and returns the offset in mV.
+# The end codes are measured first, which gives the reach and the slope's sign, so the
+# search does not rely on the DAC's polarity.
+proc trim::search {measure} {
+    variable full_scale
+    set table [dict create]
+    foreach code [list 0 $full_scale -$full_scale] {
+        dict set table $code [{*}$measure $code]
+    }
+    set untrimmed [dict get $table 0]
+    set top [dict get $table $full_scale]
+    set bottom [dict get $table -$full_scale]
+    set reach [expr {min(abs($top - $untrimmed), abs($bottom - $untrimmed))}]
+    if {$reach == 0} {
+        error "trim: the trim code does not move the offset"
+    }
+
+    # step toward zero, keeping each bit that does not cross it
+    set slope [expr {$top > $bottom ? 1 : -1}]
+    set direction [expr {$untrimmed > 0 ? -$slope : $slope}]
+    set magnitude 0
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$magnitude | (1 << $bit)}]
+        set code [expr {$direction * $trial}]
+        if {![dict exists $table $code]} {
+            dict set table $code [{*}$measure $code]
+        }
+        set offset [dict get $table $code]
+        if {$offset != 0 && ($offset > 0) == ($untrimmed > 0)} {
+            set magnitude $trial
+        } elseif {$offset == 0} {
+            set magnitude $trial
+            break
+        }
+    }
+
+    # compare the last code before zero with the first past it
+    set best [expr {$direction * $magnitude}]
+    if {$magnitude < $full_scale} {
+        set next [expr {$direction * ($magnitude + 1)}]
+        if {![dict exists $table $next]} {
+            dict set table $next [{*}$measure $next]
+        }
+        if {abs([dict get $table $next]) < abs([dict get $table $best])} {
+            set best $next
+        }
+    }
+    return [dict create code $best offset [dict get $table $best] \
+        untrimmed $untrimmed reach $reach table $table]
+}
+
+# Write the model header for a run by hand from the kit's process section with mismatch
+proc trim::hand_header {path kit corner temp seed vdd} {
+    set library [file join $kit libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} {
+        error "trim: no SKY130 model library at $library"
+    }
+    if {$corner ni {tt ss ff sf fs}} {
+        error "trim: unknown process corner '$corner'"
+    }
+    foreach {name value} [list TEMP $temp SEED $seed VDD $vdd] {
+        if {![string is double -strict $value]} {
+            error "trim: $name '$value' is not a number"
+        }
+    }
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "trim: SEED '$seed' is not a positive whole number"
+    }
+    set handle [open $path w]
+    puts $handle "* $corner, $temp C, seed $seed, $vdd V"
+    puts $handle ".lib $library ${corner}_mm"
+    puts $handle ".option seed=$seed"
+    puts $handle ".temp $temp"
+    puts $handle ".param vdd=$vdd"
+    close $handle
+}

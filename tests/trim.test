@@ -1,0 +1,139 @@
+# Trim search tests
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib trim.tcl]
+
+# Offset model: untrimmed plus a slope a side, counting the calls
+proc model {untrimmed up down code} {
+    incr ::calls
+    if {$code >= 0} {
+        return [expr {$untrimmed + $up * $code}]
+    }
+    return [expr {$untrimmed + $down * $code}]
+}
+proc run {untrimmed up {down {}}} {
+    if {$down eq ""} { set down $up }
+    set ::calls 0
+    set result [trim::search [list model $untrimmed $up $down]]
+    return [list [dict get $result code] [format %.2f [dict get $result offset]] [format %.2f [dict get $result reach]]]
+}
+
+# Known answers, both slopes and both signs
+test trim-rising-negative "offset below zero on a rising DAC" -body {
+    run -7.6 1.0
+} -result {8 0.40 31.00}
+
+test trim-rising-positive "offset above zero on a rising DAC" -body {
+    run 12.2 1.0
+} -result {-12 0.20 31.00}
+
+test trim-falling-positive "offset above zero on a falling DAC" -body {
+    run 5.3 -1.0
+} -result {5 0.30 31.00}
+
+test trim-falling-negative "offset below zero on a falling DAC" -body {
+    run -9.7 -1.0
+} -result {-10 0.30 31.00}
+
+test trim-double-step "two millivolts a step" -body {
+    run 9.4 2.0
+} -result {-5 -0.60 62.00}
+
+test trim-past-zero "the first code past zero wins when it is nearer" -body {
+    run 3.6 -1.0
+} -result {4 -0.40 31.00}
+
+test trim-zero "a part already at zero keeps code 0" -body {
+    run 0.0 1.0
+} -result {0 0.00 31.00}
+
+test trim-out-of-reach "an offset beyond reach ends at full scale" -body {
+    run 50.0 1.0
+} -result {-31 19.00 31.00}
+
+test trim-reach-lower-side "reach is the smaller side, lower side short" -body {
+    run 0.7 1.0 0.5
+} -result {-1 0.20 15.50}
+
+test trim-reach-upper-side "reach is the smaller side, upper side short" -body {
+    run 0.7 0.5 1.0
+} -result {-1 -0.30 15.50}
+
+test trim-calls "the search takes at most nine operating points" -body {
+    run 17.3 -1.0
+    expr {$::calls <= 9}
+} -result 1
+
+test trim-dead-dac "a DAC that moves nothing fails" -body {
+    run 4.0 0.0
+} -returnCodes error -match glob -result "*does not move*"
+
+# Pin levels
+test pins-negative "a negative code sets the sign and the magnitude bits" -body {
+    trim::pins -21
+} -result {trim_s 1 trim_m4 1 trim_m3 0 trim_m2 1 trim_m1 0 trim_m0 1}
+
+test pins-positive "a positive code leaves the sign low" -body {
+    trim::pins 6
+} -result {trim_s 0 trim_m4 0 trim_m3 0 trim_m2 1 trim_m1 1 trim_m0 0}
+
+test pins-range "a code past full scale fails" -body {
+    trim::pins 32
+} -returnCodes error -match glob -result "*outside*"
+
+test pins-garbled "a code that is no number fails" -body {
+    trim::pins 1.5
+} -returnCodes error -match glob -result "*outside*"
+
+# Offset reader
+set printed "ngspice 7 -> print v(outp)-v(outn)\nv(outp)-v(outn) = -1.234500e-03"
+
+test read-value "a printed value reads back" -body {
+    trim::read_value "Doing analysis at TEMP = 27\n$printed" "v(outp)-v(outn)"
+} -result -1.234500e-03
+
+test read-fallback "a transient op note fails" -body {
+    trim::read_value "Note: Transient op started\n$printed" "v(outp)-v(outn)"
+} -returnCodes error -match glob -result "*did not converge*"
+
+test read-missing "no printed value fails" -body {
+    trim::read_value "Doing analysis at TEMP = 27" "v(outp)-v(outn)"
+} -returnCodes error -match glob -result "*no value*"
+
+test read-garbled "a value that is no number fails" -body {
+    trim::read_value "v(outp)-v(outn) = 1.2e-0x3" "v(outp)-v(outn)"
+} -returnCodes error -match glob -result "*not a number*"
+
+test read-error "a simulator error fails" -body {
+    trim::read_value "Error: no such vector outp\n$printed" "v(outp)-v(outn)"
+} -returnCodes error -match glob -result "*simulator error*"
+
+# Header for runs by hand
+set scratch [makeDirectory trim_files]
+
+test header-nokit "a kit that is not there fails" -body {
+    trim::hand_header [file join $scratch h.spice] [file join $scratch nokit] ss 105 7 1.8
+} -returnCodes error -match glob -result "*no SKY130 model library*"
+
+test header-corner "an unknown process corner fails" -body {
+    set kit [file join $scratch kit]
+    file mkdir [file join $kit libs.tech combined]
+    close [open [file join $kit libs.tech combined sky130.lib.spice] w]
+    trim::hand_header [file join $scratch h.spice] $kit xx 105 7 1.8
+} -returnCodes error -match glob -result "*unknown process corner*"
+
+test header-lines "the header names the mismatch section, seed and temperature" -body {
+    set kit [file join $scratch kit]
+    trim::hand_header [file join $scratch h.spice] $kit ss 105 7 1.8
+    set handle [open [file join $scratch h.spice]]
+    set lines [lrange [split [read $handle] "\n"] 1 end-1]
+    close $handle
+    list [lindex [lindex $lines 0] end] [lrange $lines 1 end]
+} -result {ss_mm {{.option seed=7} {.temp 105} {.param vdd=1.8}}}
+
+test header-seed "a seed that is no whole number fails" -body {
+    trim::hand_header [file join $scratch h.spice] [file join $scratch kit] ss 105 seven 1.8
+} -returnCodes error -match glob -result "*not a number*"
+
+cleanupTests

@@ -1,0 +1,76 @@
+#!/usr/bin/env tclsh
+# Production offset trim
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach library {session trim} {
+    source [file join $root lib $library.tcl]
+}
+
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+# Choose the header, netlist and run folder
+if {[info exists env(SIGNOFF_HEADER)]} {
+    set header $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+    set folder $env(SIGNOFF_DIR)
+    set vdd $env(SIGNOFF_VDD)
+} else {
+    set corner [setting CORNER tt]
+    set temp [setting TEMP 27]
+    set seed [setting SEED 1]
+    set vdd [setting VDD 1.8]
+    set folder [file join $root build trim "${corner}_${temp}C_seed$seed"]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set kit [file join [setting PDK_ROOT /opt/pdk] [setting PDK sky130A]]
+    trim::hand_header $header $kit $corner $temp $seed $vdd
+    set netlist ""
+}
+
+# Write the deck: models, cells, top cell, fixture, dark photodiode
+set deck [file join $folder trim.sp]
+set handle [open $deck w]
+puts $handle "* Trim search deck"
+puts $handle ".include [file normalize $header]"
+if {$netlist ne ""} {
+    puts $handle ".include [file normalize $netlist]"
+}
+puts $handle ".include [file join $root design welkin_rx.spice]"
+puts $handle ".include [file join $root benches supply.inc]"
+puts $handle ".include [file join $root benches receiver.inc]"
+puts $handle "Iph 0 in dc 0"
+puts $handle ".end"
+close $handle
+
+# Measure the settled offset at one code
+proc offset_at {session vdd code} {
+    puts "trim: code $code"
+    dict for {pin level} [trim::pins $code] {
+        session::command $session "alter v$pin dc=[expr {$level * $vdd}]"
+    }
+    set text [session::command $session "op"]
+    append text "\n" [session::command $session "print v(outp)-v(outn)"]
+    return [expr {1000.0 * [trim::read_value $text "v(outp)-v(outn)"]}]
+}
+
+puts "trim: deck $deck"
+set session [session::start $deck [file join $folder trim.log]]
+set status [catch {trim::search [list offset_at $session $vdd]} result]
+session::stop $session
+if {$status} {
+    puts stderr $result
+    exit 1
+}
+
+# Report the choice and the residual
+set untrimmed [dict get $result untrimmed]
+set reach [dict get $result reach]
+puts [format "untrimmed_mv = %.4f" $untrimmed]
+puts [format "offset_mv = %.4f" [dict get $result offset]]
+puts [format "code = %d" [dict get $result code]]
+puts [format "reach_mv = %.4f" $reach]
+puts [format "untrimmed_per_reach = %.5f" [expr {$untrimmed / $reach}]]
