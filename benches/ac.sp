@@ -18,19 +18,36 @@ foreach mean 0 50e-6
   alterparam optical_mean = $mean
   reset
   op
-  let headroom = 0
-  echo "headroom_mv = $&headroom"
+
+  * smallest Vds - Vdsat over the signal path, the next stage included
+  set worst = 10
+  foreach device xdut.xcore.xmain.xmn.msky130_fd_pr__nfet_01v8_lvt xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt
+    let margin = abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat])
+    if margin < $worst
+      set worst = "$&margin"
+      set tightest = $device
+    end
+  end
+  let headroom_mv = $worst*1e3
+  echo "headroom_mv = $&headroom_mv"
+  echo "ac: tightest device $tightest"
 
   ac dec 50 1k 2G
   let zdb = db(v(outp)-v(outn))
-  meas ac zt_dbohm find zdb at=10e6
-  let target = zt_dbohm - 3
-  meas ac bw when zdb=target fall=last
-  meas ac hp when zdb=target rise=1
-  meas ac zmax max zdb from=10e6 to=2e9
-  let bw_mhz = bw/1e6
-  let hp_khz = hp/1e3
-  let peaking_db = zmax - zt_dbohm
+  meas ac midband find zdb at=10e6
+  let target = midband - 3
+  meas ac upper when zdb=target fall=last
+  meas ac lower when zdb=target rise=1
+  meas ac highest max zdb from=10e6 to=2e9
+  let zt_dbohm = midband
+  let bw_mhz = upper/1e6
+  let hp_khz = lower/1e3
+
+  * the sweep's 10 MHz point is interpolated, so clamp the rounding below zero
+  let peaking_db = highest - midband
+  if peaking_db < 0
+    let peaking_db = 0
+  end
   echo "zt_dbohm = $&zt_dbohm"
   echo "bw_mhz = $&bw_mhz"
   echo "peaking_db = $&peaking_db"

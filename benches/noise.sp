@@ -11,7 +11,6 @@ Iph 0 in dc 0 ac 1
 
 .control
 set num_threads=1
-save v(outp) v(outn)
 op
 
 * integrate over the band, then over its low end

@@ -9,7 +9,7 @@
 
 .control
 set num_threads=1
-save v(outp) v(outn) vdd#branch
+save v(outp) v(outn) v(vdd) vdd#branch
 
 * run from the settled loop at the mean
 tran 5p 520n 0 20p

@@ -35,13 +35,14 @@ meas tran worst max deviation from=1u to=34u
 meas tran final_deviation find deviation at=34u
 meas tran final_common avg common from=33u to=34u
 meas tran pulse_peak max deviation from=35u to=35.01u
-let common_error = abs(final_common - $live_common)
+let common_error_mv = abs(final_common - $live_common)*1e3
 let pulse_ratio = pulse_peak/$live_peak
-echo "startup: final error $&final_deviation V, common mode off by $&common_error V, pulse ratio $&pulse_ratio"
+echo "common_error_mv = $&common_error_mv"
+echo "pulse_ratio = $&pulse_ratio"
 
-* judge against the live state, not against its own final value
-if final_deviation > 3m or common_error > 20m or pulse_ratio < 0.8 or pulse_ratio > 1.25
-  echo "startup: the receiver did not reach its live operating point"
+* settle against the live state, not against its own final value
+if final_deviation > 3m
+  echo "startup: the output did not reach the live operating point by 34 us"
 else
   if worst < 3m
     let settle_us = 0

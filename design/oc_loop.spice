@@ -33,9 +33,12 @@ xrnld1 nld1_s vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrnld2 nld2_s vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * filter capacitor, about 10 pF
+* The cap is larger than the usual 7 pF because the degenerated return gives G_ret near 80 uS,
+* and gm G_ret / (2 pi C) must stay near 11 S/s for the loop's low-frequency noise.
 xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * controlled sink
+* L is only 0.5 um so that Cgs does not bypass the 6.9k degeneration below 250 MHz.
 xnret ret ctl nret_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 xrnret nret_s vss vss sky130_fd_pr__res_high_po w=1 l=20
 
@@ -46,11 +49,15 @@ xnretr retr nfix_g nretr_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.
 xrnretr nretr_s vss vss sky130_fd_pr__res_high_po w=1 l=60
 
 * matched sources into ret and retr
+* The standing current is 10 uA. The loop can add current into in only by turning the controlled sink
+* down, so the standing current must exceed the worst input error (about 2 uA plus four sigma of 1.5 uA).
 xpret ret pbias pret_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 xrpret vdd pret_s vss sky130_fd_pr__res_high_po w=1 l=106.5
 xpretr retr pbias pretr_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 xrpretr vdd pretr_s vss sky130_fd_pr__res_high_po w=1 l=106.5
 
+* wire estimate
 Cwire_ret ret vss 20f
+* wire estimate
 Cwire_retr retr vss 20f
 .ends

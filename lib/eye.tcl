@@ -71,7 +71,7 @@ proc eye::sample {times values instants} {
 #
 # Every delay from -0.5 UI to span UI in steps of 1/phases UI is tried. A bit is read
 # as one above a 0 V threshold. The eye is the longest run of delays with no error.
-proc eye::measure {times values bits first ui {phases 50} {span 4.0}} {
+proc eye::measure {times values bits first ui {phases 200} {span 4.0}} {
     if {[llength $bits] == 0} {
         error "eye: empty bit pattern"
     }

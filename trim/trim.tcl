@@ -57,13 +57,36 @@ proc offset_at {session vdd code} {
     return [expr {1000.0 * [trim::read_value $text "v(outp)-v(outn)"]}]
 }
 
+# Read the controlled sink against the fixed one at the chosen code
+#
+# The loop can add current to in only by turning its sink down, so a part that trims with the
+# sink nearly off has no range left.
+proc sink_share {session} {
+    set sinks {controlled xnret fixed xnretr}
+    dict for {name device} $sinks {
+        session::command $session "let $name = @m.xdut.xoc.$device.msky130_fd_pr__nfet_01v8_lvt\[id\]"
+        set current($name) [trim::read_value [session::command $session "print $name"] $name]
+    }
+    if {$current(fixed) <= 0} {
+        error "trim: the fixed return sink carries no current"
+    }
+    return [expr {$current(controlled) / $current(fixed)}]
+}
+
 puts "trim: deck $deck"
 set session [session::start $deck [file join $folder trim.log]]
-set status [catch {trim::search [list offset_at $session $vdd]} result]
+set status [catch {
+    set result [trim::search [list offset_at $session $vdd]]
+    offset_at $session $vdd [dict get $result code]
+    set share [sink_share $session]
+} message]
 session::stop $session
 if {$status} {
-    puts stderr $result
+    puts stderr $message
     exit 1
+}
+if {$share < 0.25} {
+    puts [format "trim: controlled sink nearly off, %.2f of the fixed sink" $share]
 }
 
 # Report the choice and the residual
@@ -74,3 +97,4 @@ puts [format "offset_mv = %.4f" [dict get $result offset]]
 puts [format "code = %d" [dict get $result code]]
 puts [format "reach_mv = %.4f" $reach]
 puts [format "untrimmed_per_reach = %.5f" [expr {$untrimmed / $reach}]]
+puts [format "sink_share = %.3f" $share]

@@ -1,0 +1,33 @@
+# Design notes
+
+Each design failure met while building the receiver is kept here with its cause and its fix. The figures come
+from block-level scratch decks at the corner named, unless a bench of the project is named.
+
+## Core
+
+| Failure | Cause | Fix |
+| --- | --- | --- |
+| The PMOS reference of the negative-capacitance cell sat at 0.18 V of gate and its sink was in triode | pfet_01v8 needs about 1.2 V of Vsg at 10 uA, which left no room under 0.45 V of degeneration | The PMOS reference and sources use pfet_01v8_lvt |
+| The NC tails were in triode at slow_cold, carrying 24 uA instead of 30 uA and leaving 4 uA of net current in each input | The 8 um pair ran in strong inversion, so its sources sat at 0.11 to 0.15 V | The pair was widened to 24 um (weak inversion), the tail units to 16/1, and the tail degeneration cut to about 70 mV |
+| The NC current sources were noisier than 4kT/R predicts | The gate capacitance of long, wide source devices bypasses their degeneration resistors above a few tens of MHz | The PMOS units were shrunk to 4/1 and the current cut from 30 to 20 uA a side, which took the core noise from 73 to 58 nA at tt |
+| Peaking of 1.1 to 1.6 dB at slow_cold with Cc at 100 fF | Higher inverter gain and pair gm at -40 C, with the MIM capacitance high | Cc was cut to about 70 fF, which gives 0.67 dB on the core alone |
+
+## Offset-cancellation loop and trim DAC
+
+| Failure | Cause | Fix |
+| --- | --- | --- |
+| A pfet_01v8 sense pair left its tail at 1.76 V with 0.28 uA instead of 0.75 uA | The threshold of pfet_01v8 is near 1.0 V, which an early device check (drain junction forward biased) had hidden | The pair, the sources and the tail use pfet_01v8_lvt, and the reference degeneration was cut from 35k to 20k |
+| The loop's noise from 1 kHz to 1 MHz was 46 nA | The undegenerated NMOS mirror of the OTA had a gm close to the pair's and added 23 nA of flicker per device | 200 kOhm of degeneration under each mirror device, for 28.8 nA |
+| The return's noise was 41 nA | With L = 2 um the sinks' gate capacitance shunted their degeneration above about 16 MHz | The sinks use L = 0.5 um, for 27.6 nA |
+| DAC weights were off by up to 35% and not monotonic | In these models a device with nf > 1 does not scale with W (W = 4, nf = 4 gave 2.9 units) | Every ratio is built from repeated unit instances |
+| The DAC sourced 15 nA too little at fast_hot with trim_s high | A short lvt sign switch leaked into the idle sink mirror at 105 C | Long sign switches |
+| The DAC sink clipped at -128 nA at slow_cold with a long PMOS sign switch | The switch sat at the diode drain with about 1 V of gate drive | The sink path is selected by a pfet_01v8 switch that feeds its mirror from vdd |
+| A 5 uA standing current could not absorb the input current error of either sign | The loop adds current to `in` only by turning its sink down, so an error larger than the standing current opens the loop | 10 uA standing current, and the trim bench refuses a part whose controlled sink carries less than a quarter of the fixed sink's current |
+
+## Post-amplifier
+
+| Failure | Cause | Fix |
+| --- | --- | --- |
+| Every deck stopped with "Dsub is negative" | nfet_01v8 at W 4, L 1, nf 2 lands in a model bin with a negative Dsub | Repeated single-finger instances |
+| Gain of 3.7 and 0.82 GHz at slow_cold with 1.5 kOhm of degeneration | The tails were in triode and their output resistance of about 1.5 kOhm shunted the degeneration | Shorter, wider tails, 600 Ohm of degeneration and a differential shunt resistor between the outputs |
+| The output level rang at about 150 MHz after a common-mode step | The tail error amplifier had too much gm and its gate loaded the replica drain | 10 uA and 4/1 inputs in the error amplifier |
