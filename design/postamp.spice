@@ -22,6 +22,26 @@ xshunt outp outn vss sky130_fd_pr__res_high_po w=1 l=11.9
 xtailp sp tail vss vss sky130_fd_pr__nfet_01v8_lvt w=480 l=0.25 nf=48 ad=70 as=87 pd=510 ps=525
 xtailn sn tail vss vss sky130_fd_pr__nfet_01v8_lvt w=480 l=0.25 nf=48 ad=70 as=87 pd=510 ps=525
 
+* tail floor
+* A fixed share of the tail that the bias loop cannot turn off. Without it a large input left both outputs at vdd, which
+* gave the offset loop a second, dead equilibrium at large trim codes.
+xfloorp1 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorp2 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorp3 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorp4 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorp5 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorp6 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorp7 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorp8 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorn1 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorn2 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorn3 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorn4 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorn5 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorn6 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorn7 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xfloorn8 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
 * wire estimate
 Cwirep outp vss 20f
 * wire estimate
@@ -43,6 +63,7 @@ xrep7 rep6 rep7 vss sky130_fd_pr__res_high_po w=1 l=4.37
 xrep8 rep7 drep vss sky130_fd_pr__res_high_po w=1 l=4.37
 xrepin drep vcm srep vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=1 ad=1.0 as=1.3 pd=7.6 ps=8.3
 xreptail srep tail vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=6 ad=8.7 as=10.9 pd=64 ps=66
+xrepfloor srep ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * error amplifier, drep on the noninverting side
 * Keep the amplifier at 10 uA, because at 20 uA its gm made the loop ring.

@@ -31,3 +31,10 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | Every deck stopped with "Dsub is negative" | nfet_01v8 at W 4, L 1, nf 2 lands in a model bin with a negative Dsub | Repeated single-finger instances |
 | Gain of 3.7 and 0.82 GHz at slow_cold with 1.5 kOhm of degeneration | The tails were in triode and their output resistance of about 1.5 kOhm shunted the degeneration | Shorter, wider tails, 600 Ohm of degeneration and a differential shunt resistor between the outputs |
 | The output level rang at about 150 MHz after a common-mode step | The tail error amplifier had too much gm and its gate loaded the replica drain | 10 uA and 4/1 inputs in the error amplifier |
+| At slow_cold the trim search found a reach under 2 mV on 8 of 10 mismatch samples (`trim` bench) | With its bias loop at zero current, a large input left both outputs at vdd. The offset loop then had a second DC equilibrium (filt at vdd, `in` pulled to 0.72 V, no differential output), and the operating point at code -31 found it. A transient from code 0 to -31 settled at the live null (-36 mV), so the live state existed | A fixed tail floor of eight mirrored ib_pa units per side, and one in the replica, which the bias loop cannot turn off. A large input now always gives a differential output of the right sign |
+| A second cut with a shared tail and common-mode feedback to an inverter-replica level failed to converge | Its operating point fell back to a transient at most trim codes in ngspice's compatibility mode, and with a larger gmin it found false states | Not adopted. The first cut with the tail floor is used |
+
+The first cut still has a common-mode gain near -2 for the single-ended drive that the TIA gives it (inp flat, inn
+moving), because its split tails sit near triode. The output common mode then moves by about twice half the data
+swing. No row judges this, and the eye is taken on the differential output, but it is the first thing to improve
+in the post-amplifier.
