@@ -59,6 +59,9 @@ foreach mean 0 50e-6
   if peaking_db < 0
     let peaking_db = 0
   end
+  set wr_singlescale
+  set wr_vecnames
+  wrdata ac_{$mean}.dat zdb
   echo "zt_dbohm = $&zt_dbohm"
   echo "bw_mhz = $&bw_mhz"
   echo "peaking_db = $&peaking_db"
