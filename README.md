@@ -32,7 +32,37 @@ Light drives current into `in`, so the main TIA output falls and `outp` rises ab
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (every block as transistors with estimated wire loads, nothing drawn or
+extracted yet). They were made by `signoff run signoff/welkin_rx.toml` on the sources of commit ca24446, whose
+verdict was SIGNOFF OPEN. Where a bench prints a figure at two operating points (dark and a 20 uA mean), the worse
+one is given. Offset figures are over ten fixed-seed mismatch samples a corner.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| Differential transimpedance at 10 MHz | at least 68 dBOhm | 85.0 | 87.4 | 82.7 |
+| -3 dB bandwidth | at least 250 MHz | 498 | 623 | 391 |
+| Peaking above 10 MHz | at most 2 dB | 0.00 | 0.58 | 0.00 |
+| Offset-cancellation high-pass corner | at most 1000 kHz | 211 | 262 | 172 |
+| Input noise, 1 kHz to 250 MHz | at most 250 nA (150 nA stretch) | 70.2 | 59.0 | 81.7 |
+| Bit errors, PRBS7 at 500 Mb/s | 0 | 0 | 0 | 0 |
+| Eye height | at least 50 mV | 528 | 456 | 479 |
+| Eye width | at least 0.6 UI | 0.985 | 0.970 | 0.990 |
+| Supply power | at most 20 mW at tt | 8.84 | | |
+| Offset after trim, worst sample | within 3 mV | -0.74 | -0.58 | -0.77 |
+| Untrimmed offset sigma over trim reach | at most 0.25 | 0.020 | 0.021 | 0.017 |
+| Offset sigma before and after trim | reported | 0.69, 0.29 mV | 0.69, 0.32 mV | 0.66, 0.50 mV |
+| TIA loop phase margin | at least 45 deg | 76.0 | 64.1 | 83.5 |
+| Offset loop phase margin | at least 45 deg | 78.6 | 77.2 | 80.1 |
+| Residue 10 to 20 ns after a 1 ns pulse | at most 5 % | 0.043 | 0.033 | 0.063 |
+| Settling after the supply ramp | at most 20 us | 7.04 | 6.62 | 7.43 |
+| Controlled over fixed return sink current after trim (own row) | at least 0.25 | 0.945 | 0.951 | 0.932 |
+| Output common mode after start-up against the live state (own row) | at most 20 mV | 0.0001 | 0.0002 | 0.0005 |
+| Pulse response after start-up over the live one (own row) | 0.8 to 1.25 | 1.003 | 1.002 | 1.007 |
+| Model bandwidth against transistors | at most 10 % | not built | | |
+| Model sensitivity at a BER of 1e-12 (stretch) | at most 3 uA OMA | not built | | |
+
+The corners are tt (27 C, 1.8 V), slow_cold (ss, 1.71 V, -40 C, resistors and MIM capacitors high) and fast_hot
+(ff, 1.89 V, 105 C, resistors and MIM capacitors low). The curves are in the [datasheet](doc/datasheet.md).
 
 ## Using it
 
