@@ -1,0 +1,48 @@
+# ngspice session tests
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library {session trim} {
+    source [file join $root lib $library.tcl]
+}
+set cases [file join $root tests cases]
+set scratch [makeDirectory session_files]
+
+test session-divider "an operating point reads back through the session" -body {
+    set session [session::start [file join $cases divider.sp] [file join $scratch divider.log]]
+    session::command $session "op"
+    set value [trim::read_value [session::command $session "print v(middle)"] "v(middle)"]
+    session::stop $session
+    format %.4f $value
+} -result 0.6000
+
+test session-alter "an altered source moves the next operating point" -body {
+    set session [session::start [file join $cases divider.sp] [file join $scratch alter.log]]
+    session::command $session "alter vsupply dc=0.9"
+    session::command $session "op"
+    set value [trim::read_value [session::command $session "print v(middle)"] "v(middle)"]
+    session::stop $session
+    format %.4f $value
+} -result 0.3000
+
+test session-log "the log keeps what ngspice printed" -body {
+    set log [file join $scratch logged.log]
+    set session [session::start [file join $cases divider.sp] $log]
+    session::command $session "op"
+    session::command $session "print v(middle)"
+    session::stop $session
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    regexp {v\(middle\) = 6\.0+e-01} $text
+} -result 1
+
+test session-floating "a floating node fails the reader" -body {
+    set session [session::start [file join $cases broken.sp] [file join $scratch broken.log]]
+    set text [session::command $session "op"]
+    append text "\n" [session::command $session "print v(middle)"]
+    session::stop $session
+    trim::read_value $text "v(middle)"
+} -returnCodes error -match glob -result "trim: *"
+
+cleanupTests
