@@ -1,16 +1,15 @@
 # Deterministic eye of a PRBS response
 package provide welkin::eye 1.0
+source [file join [file dirname [info script]] simlog.tcl]
 
 namespace eval eye {}
 
 # Read a two-column waveform (time, value) written by ngspice wrdata
 proc eye::read_waveform {path} {
-    if {![file readable $path]} {
-        error "eye: no waveform file $path"
+    if {[catch {simlog::read_text $path "waveform file"} text]} {
+        error "eye: $text"
     }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    set lines [split $text "\n"]
 
     set times {}
     set values {}
