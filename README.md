@@ -106,5 +106,5 @@ search measures both end codes first, so it does not depend on that sign.
 | trim/ | the production trim search |
 | lib/ | Tcl packages for the PRBS pattern, the eye, the trim search and the ngspice session |
 | signoff/ | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
-| tests/ | tcltest tests, and the planted fault patches in `tests/faults/` |
+| tests/ | tcltest tests, their own input decks in `tests/cases/`, and the planted fault patches in `tests/faults/` |
 | doc/ | design notes and the design review table |
