@@ -12,6 +12,8 @@ Iph 0 in dc {responsivity*optical_mean} ac 1
 .control
 set num_threads=1
 save v(outp) v(outn)
+set wr_singlescale
+set wr_vecnames
 
 * measure dark, then at a 20 uA mean
 foreach mean 0 50e-6
@@ -59,8 +61,6 @@ foreach mean 0 50e-6
   if peaking_db < 0
     let peaking_db = 0
   end
-  set wr_singlescale
-  set wr_vecnames
   wrdata ac_{$mean}.dat zdb
   echo "zt_dbohm = $&zt_dbohm"
   echo "bw_mhz = $&bw_mhz"
