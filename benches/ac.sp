@@ -51,12 +51,13 @@ foreach mean 0 50e-6
   let target = midband - 3
   meas ac upper when zdb=target fall=last
   meas ac lower when zdb=target rise=1
-  meas ac highest max zdb from=10e6 to=2e9
+  meas ac highest max zdb
   let zt_dbohm = midband
   let bw_mhz = upper/1e6
   let hp_khz = lower/1e3
 
-  * the sweep's 10 MHz point is interpolated, so clamp the rounding below zero
+  * judge peaking over the whole sweep, the loop's lift near 1 MHz included
+  * The 10 MHz point is interpolated, so clamp the rounding below zero.
   let peaking_db = highest - midband
   if peaking_db < 0
     let peaking_db = 0

@@ -4,22 +4,30 @@
 .include benches/supply.inc
 .include benches/receiver.inc
 
-* dark photodiode
-Iph 0 in dc 0 ac 1
+* photocurrent, 0.4 A/W
+.param responsivity=0.4
+.param optical_mean=0
+Iph 0 in dc {responsivity*optical_mean} ac 1
 
 .options sparse
 
 .control
 set num_threads=1
-op
 
-* integrate over the band, then over its low end
-noise v(outp,outn) iph dec 20 1k 250meg
-let in_rms_na = inoise_total*1e9
-echo "in_rms_na = $&in_rms_na"
+* measure dark, then at a 20 uA mean
+foreach mean 0 50e-6
+  alterparam optical_mean = $mean
+  reset
+  op
 
-noise v(outp,outn) iph dec 20 1k 1meg
-let in_low_na = inoise_total*1e9
-echo "in_low_na = $&in_low_na"
+  * integrate over the band, then over its low end
+  noise v(outp,outn) iph dec 20 1k 250meg
+  let in_rms_na = inoise_total*1e9
+  echo "in_rms_na = $&in_rms_na"
+
+  noise v(outp,outn) iph dec 20 1k 1meg
+  let in_low_na = inoise_total*1e9
+  echo "in_low_na = $&in_low_na"
+end
 .endc
 .end

@@ -4,15 +4,15 @@
 * reference diode and bias branches
 * A 20k source resistor in the reference and in the fixed sink keeps the fixed sink quiet and matched.
 xnref ib_oc ib_oc nref_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-xrnref nref_s vss vss sky130_fd_pr__res_high_po w=1 l=60
+xrnref nref_s vss vss sky130_fd_pr__res_high_po w=1.41 l=85.07
 xnpb pbias ib_oc npb_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-xrnpb npb_s vss vss sky130_fd_pr__res_high_po w=1 l=60
+xrnpb npb_s vss vss sky130_fd_pr__res_high_po w=1.41 l=85.07
 xntb tbias ib_oc ntb_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrntb ntb_s vss vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 
 * source bias diode
 xppb pbias pbias ppb_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-xrppb vdd ppb_s vss sky130_fd_pr__res_high_po w=1 l=106.5
+xrppb vdd ppb_s vss sky130_fd_pr__res_high_po w=1.41 l=150.65
 
 * tail bias diode
 xptb tbias tbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
@@ -40,21 +40,21 @@ xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * controlled sink
 * L is only 0.5 um so that Cgs does not bypass the 6.9k degeneration below 250 MHz.
 xnret ret ctl nret_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-xrnret nret_s vss vss sky130_fd_pr__res_high_po w=1 l=20
+xrnret nret_s vss vss sky130_fd_pr__res_high_po w=1.41 l=28.65
 
 * fixed sink with filtered gate
 xrfg ib_oc nfix_g vss sky130_fd_pr__res_high_po w=0.35 l=250
 xcfg nfix_g vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xnretr retr nfix_g nretr_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-xrnretr nretr_s vss vss sky130_fd_pr__res_high_po w=1 l=60
+xrnretr nretr_s vss vss sky130_fd_pr__res_high_po w=1.41 l=85.07
 
 * matched sources into ret and retr
 * The standing current is 10 uA. The loop can add current into in only by turning the controlled sink
 * down, so the standing current must exceed the worst input error (about 2 uA plus four sigma of 1.5 uA).
 xpret ret pbias pret_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-xrpret vdd pret_s vss sky130_fd_pr__res_high_po w=1 l=106.5
+xrpret vdd pret_s vss sky130_fd_pr__res_high_po w=1.41 l=150.65
 xpretr retr pbias pretr_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-xrpretr vdd pretr_s vss sky130_fd_pr__res_high_po w=1 l=106.5
+xrpretr vdd pretr_s vss sky130_fd_pr__res_high_po w=1.41 l=150.65
 
 * wire estimate
 Cwire_ret ret vss 20f
