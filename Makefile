@@ -6,7 +6,7 @@ TEMP ?= 27
 SEED ?= 1
 VDD ?= 1.8
 
-.PHONY: sim trim test check pending layout model-check prbs
+.PHONY: sim trim test check pending layout model-check prbs crossings
 
 # whole receiver on PRBS7 at one corner
 sim:
@@ -37,3 +37,7 @@ layout model-check:
 # regenerate the PRBS7 photocurrent source
 prbs:
 	tclsh scripts/prbs7_pwl.tcl benches/prbs7.inc
+
+# each block's benches at the corner crossings, written to doc/crossings.md
+crossings:
+	tclsh scripts/crossings.tcl doc/crossings.md
