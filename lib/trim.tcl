@@ -92,6 +92,30 @@ proc trim::search {measure} {
         untrimmed $untrimmed reach $reach table $table]
 }
 
+# Derive the step and the residual from a search result
+#
+# The LSB is the reach over full scale, the reach being the smaller side, so the residual in LSB
+# is never flattered by the stronger half of the DAC.
+proc trim::figures {result} {
+    variable full_scale
+    foreach name {untrimmed offset reach} {
+        if {![dict exists $result $name]} {
+            error "trim: the search result has no $name"
+        }
+        set value [dict get $result $name]
+        if {![string is double -strict $value]} {
+            error "trim: $name '$value' is not a number"
+        }
+        set $name $value
+    }
+    if {$reach <= 0} {
+        error "trim: reach $reach mV is not positive"
+    }
+    set lsb [expr {double($reach) / $full_scale}]
+    return [dict create lsb_mv $lsb residual_lsb [expr {$offset / $lsb}] \
+        untrimmed_per_reach [expr {double($untrimmed) / $reach}]]
+}
+
 # Write the model header for a run by hand from the kit's process section with mismatch
 proc trim::hand_header {path kit corner temp seed vdd} {
     set library [file join $kit libs.tech combined sky130.lib.spice]

@@ -69,6 +69,42 @@ test trim-dead-dac "a DAC that moves nothing fails" -body {
     run 4.0 0.0
 } -returnCodes error -match glob -result "*does not move*"
 
+# Step and residual in LSB
+proc figures {untrimmed offset reach} {
+    set result [trim::figures [dict create untrimmed $untrimmed offset $offset reach $reach]]
+    dict map {name value} $result {format %.4f $value}
+}
+
+test figures-known "a 6.2 mV reach gives 0.2 mV a step" -body {
+    figures -1.3 0.07 6.2
+} -result {lsb_mv 0.2000 residual_lsb 0.3500 untrimmed_per_reach -0.2097}
+
+test figures-sign "a negative residual keeps its sign" -body {
+    figures 1.3 -0.07 6.2
+} -result {lsb_mv 0.2000 residual_lsb -0.3500 untrimmed_per_reach 0.2097}
+
+test figures-short-side-lower "the LSB follows the lower side when it is short" -body {
+    set result [trim::search [list model 0.7 0.2 0.1]]
+    format %.4f [dict get [trim::figures $result] lsb_mv]
+} -result 0.1000
+
+test figures-short-side-upper "the LSB follows the upper side when it is short" -body {
+    set result [trim::search [list model 0.7 0.1 0.2]]
+    format %.4f [dict get [trim::figures $result] lsb_mv]
+} -result 0.1000
+
+test figures-missing "a result without a reach fails" -body {
+    trim::figures [dict create untrimmed -1.3 offset 0.07]
+} -returnCodes error -match glob -result "*no reach*"
+
+test figures-garbled "a reach that is no number fails" -body {
+    figures -1.3 0.07 6.2mV
+} -returnCodes error -match glob -result "*not a number*"
+
+test figures-zero-reach "a zero reach fails" -body {
+    figures -1.3 0.07 0
+} -returnCodes error -match glob -result "*not positive*"
+
 # Pin levels
 test pins-negative "a negative code sets the sign and the magnitude bits" -body {
     trim::pins -21

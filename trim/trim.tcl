@@ -75,6 +75,12 @@ proc sink_share {session} {
 
 puts "trim: deck $deck"
 set session [session::start $deck [file join $folder trim.log]]
+
+# Tighten the tolerances for this session only
+#
+# The sign-off's reltol of 1e-4 leaves about 85 uV of error on the output nodes, which is half an
+# LSB of the trim. The session keeps its mismatch draw across these commands.
+session::command $session "option reltol=1e-6 vntol=1e-8"
 set status [catch {
     set result [trim::search [list offset_at $session $vdd]]
     offset_at $session $vdd [dict get $result code]
@@ -90,11 +96,12 @@ if {$share < 0.25} {
 }
 
 # Report the choice and the residual
-set untrimmed [dict get $result untrimmed]
-set reach [dict get $result reach]
-puts [format "untrimmed_mv = %.4f" $untrimmed]
+set figures [trim::figures $result]
+puts [format "untrimmed_mv = %.4f" [dict get $result untrimmed]]
 puts [format "offset_mv = %.4f" [dict get $result offset]]
 puts [format "code = %d" [dict get $result code]]
-puts [format "reach_mv = %.4f" $reach]
-puts [format "untrimmed_per_reach = %.5f" [expr {$untrimmed / $reach}]]
+puts [format "reach_mv = %.4f" [dict get $result reach]]
+puts [format "lsb_mv = %.5f" [dict get $figures lsb_mv]]
+puts [format "residual_lsb = %.4f" [dict get $figures residual_lsb]]
+puts [format "untrimmed_per_reach = %.5f" [dict get $figures untrimmed_per_reach]]
 puts [format "sink_share = %.3f" $share]
