@@ -5,6 +5,8 @@ CORNER ?= tt
 TEMP ?= 27
 SEED ?= 1
 VDD ?= 1.8
+RES ?=
+CAP ?=
 
 .PHONY: sim trim test check pending layout model-check prbs
 
@@ -14,7 +16,7 @@ sim:
 
 # production trim search on one mismatch sample
 trim:
-	CORNER=$(CORNER) TEMP=$(TEMP) SEED=$(SEED) VDD=$(VDD) tclsh trim/trim.tcl
+	CORNER=$(CORNER) TEMP=$(TEMP) SEED=$(SEED) VDD=$(VDD) RES=$(RES) CAP=$(CAP) tclsh trim/trim.tcl
 
 test:
 	tclsh tests/run.tcl

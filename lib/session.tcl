@@ -3,12 +3,23 @@ package provide welkin::session 1.0
 
 namespace eval session {
     variable marker "@@welkin-done@@"
+    variable init [file join [file dirname [file dirname [file normalize [info script]]]] ngspice]
 }
 
 # Start ngspice in pipe mode on a deck, copying all it prints to a log
+#
+# Without a start-up folder of its own (the sign-off gives one), ngspice takes the project's,
+# which holds the kit's start-up lines. Without them it simulates another circuit.
 proc session::start {deck log} {
+    variable init
     if {[auto_execok ngspice] eq ""} {
         error "session: ngspice is not on the PATH"
+    }
+    if {![info exists ::env(SPICE_USERINIT_DIR)] || $::env(SPICE_USERINIT_DIR) eq ""} {
+        set ::env(SPICE_USERINIT_DIR) $init
+    }
+    if {![file readable [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        error "session: no .spiceinit in $::env(SPICE_USERINIT_DIR)"
     }
     set channel [open [list |ngspice -p $deck 2>@1] r+]
     fconfigure $channel -buffering line -blocking 1

@@ -116,14 +116,25 @@ proc trim::figures {result} {
         untrimmed_per_reach [expr {double($untrimmed) / $reach}]]
 }
 
-# Write the model header for a run by hand from the kit's process section with mismatch
-proc trim::hand_header {path kit corner temp seed vdd} {
+# Write the model header for a run by hand, as the sign-off writes it
+#
+# The header is the kit's mismatch section written out with whole paths. The kit pairs its
+# passive corners with typical transistors only, so the passive files are swapped in here.
+proc trim::hand_header {path kit corner temp seed vdd {res typical} {cap typical}} {
     set library [file join $kit libs.tech combined sky130.lib.spice]
     if {![file readable $library]} {
         error "trim: no SKY130 model library at $library"
     }
     if {$corner ni {tt ss ff sf fs}} {
         error "trim: unknown process corner '$corner'"
+    }
+    foreach {name value} [list RES $res CAP $cap] {
+        if {$value ni {typical low high}} {
+            error "trim: $name '$value' is not typical, low or high"
+        }
+    }
+    if {($res eq "typical") != ($cap eq "typical")} {
+        error "trim: the kit moves resistors and capacitors together, so RES and CAP are both typical or neither"
     }
     foreach {name value} [list TEMP $temp SEED $seed VDD $vdd] {
         if {![string is double -strict $value]} {
@@ -133,11 +144,56 @@ proc trim::hand_header {path kit corner temp seed vdd} {
     if {![string is integer -strict $seed] || $seed < 1} {
         error "trim: SEED '$seed' is not a positive whole number"
     }
+
+    # write out the section, then swap the passive corner
+    set text [join [section $library ${corner}_mm] "\n"]
+    if {$res ne "typical"} {
+        if {[string first res_nom $text] < 0} {
+            error "trim: section ${corner}_mm names no passive corner to replace"
+        }
+        set text [string map [list res_nom res_$res cap_nom cap_$cap \
+            res_typical__cap_typical res_${res}__cap_$cap] $text]
+    }
+
     set handle [open $path w]
-    puts $handle "* $corner, $temp C, seed $seed, $vdd V"
-    puts $handle ".lib $library ${corner}_mm"
-    puts $handle ".option seed=$seed"
+    puts $handle "* $corner, $temp C, seed $seed, $vdd V, resistors $res, capacitors $cap"
+    puts $handle $text
+    puts $handle ".option seed=$seed reltol=1e-4"
     puts $handle ".temp $temp"
     puts $handle ".param vdd=$vdd"
     close $handle
+}
+
+# Return the dot cards of a library section, with its calls written out and whole paths
+proc trim::section {library name} {
+    set handle [open $library]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set folder [file dirname $library]
+    set inside 0
+    set cards {}
+    foreach line $lines {
+        set words [string map {\" "" ' ""} [string trim $line]]
+        if {!$inside} {
+            set inside [expr {[lindex $words 0] eq ".lib" && [lindex $words 1] eq $name && [llength $words] == 2}]
+            continue
+        }
+        if {[lindex $words 0] eq ".endl"} {
+            return $cards
+        }
+        switch -- [lindex $words 0] {
+            .lib {
+                lappend cards {*}[section [file join $folder [lindex $words 1]] [lindex $words 2]]
+            }
+            .include {
+                lappend cards ".include [file join $folder [lindex $words 1]]"
+            }
+            default {
+                if {[string match .* $words]} {
+                    lappend cards $words
+                }
+            }
+        }
+    }
+    error "trim: no complete section $name in $library"
 }

@@ -45,4 +45,27 @@ test session-floating "a floating node fails the reader" -body {
     trim::read_value $text "v(middle)"
 } -returnCodes error -match glob -result "trim: *"
 
+test session-startup "a session by hand takes the kit's start-up lines" -setup {
+    set saved [array get ::env SPICE_USERINIT_DIR]
+    unset -nocomplain ::env(SPICE_USERINIT_DIR)
+} -body {
+    set session [session::start [file join $cases divider.sp] [file join $scratch startup.log]]
+    set text [session::command $session {echo $ngbehavior $num_threads}]
+    session::stop $session
+    regexp -line {^\s*hsa 1\s*$} $text
+} -cleanup {
+    unset -nocomplain ::env(SPICE_USERINIT_DIR)
+    array set ::env $saved
+} -result 1
+
+test session-no-startup "a start-up folder without its file fails" -setup {
+    set saved [array get ::env SPICE_USERINIT_DIR]
+    set ::env(SPICE_USERINIT_DIR) $scratch
+} -body {
+    session::start [file join $cases divider.sp] [file join $scratch nostartup.log]
+} -cleanup {
+    unset -nocomplain ::env(SPICE_USERINIT_DIR)
+    array set ::env $saved
+} -returnCodes error -match glob -result "*no .spiceinit*"
+
 cleanupTests

@@ -159,14 +159,53 @@ test header-corner "an unknown process corner fails" -body {
     trim::hand_header [file join $scratch h.spice] $kit xx 105 7 1.8
 } -returnCodes error -match glob -result "*unknown process corner*"
 
-test header-lines "the header names the mismatch section, seed and temperature" -body {
-    set kit [file join $scratch kit]
-    trim::hand_header [file join $scratch h.spice] $kit ss 105 7 1.8
-    set handle [open [file join $scratch h.spice]]
+# Write a small kit: one mismatch section that calls another section
+proc small_kit {kit} {
+    file mkdir [file join $kit libs.tech combined]
+    set handle [open [file join $kit libs.tech combined sky130.lib.spice] w]
+    puts $handle ".lib ss\n.include corners/ss.spice\n.endl ss\n"
+    puts $handle ".lib ss_mm\n.param MC_MM_SWITCH=1\n* comment\n.include \"continuous/parameters_res_nom.spice\""
+    puts $handle ".include continuous/parameters_cap_nom.spice\n.lib extra.lib inner"
+    puts $handle ".include rescap/res_typical__cap_typical.spice\n.endl ss_mm"
+    close $handle
+    set handle [open [file join $kit libs.tech combined extra.lib] w]
+    puts $handle ".lib inner\n.param inner_switch=1\n.endl inner"
+    close $handle
+}
+proc header_lines {args} {
+    set path [file join $::scratch h.spice]
+    trim::hand_header $path {*}$args
+    set handle [open $path]
     set lines [lrange [split [read $handle] "\n"] 1 end-1]
     close $handle
-    list [lindex [lindex $lines 0] end] [lrange $lines 1 end]
-} -result {ss_mm {{.option seed=7} {.temp 105} {.param vdd=1.8}}}
+    set folder [file join [lindex $args 0] libs.tech combined]
+    string map [list $folder KIT] $lines
+}
+
+test header-lines "the header writes out the mismatch section with the passives swapped" -body {
+    set kit [file join $scratch small]
+    small_kit $kit
+    header_lines $kit ss -40 7 1.71 high high
+} -result {{.param MC_MM_SWITCH=1} {.include KIT/continuous/parameters_res_high.spice}\
+    {.include KIT/continuous/parameters_cap_high.spice} {.param inner_switch=1}\
+    {.include KIT/rescap/res_high__cap_high.spice} {.option seed=7 reltol=1e-4} {.temp -40} {.param vdd=1.71}}
+
+test header-typical "typical passives keep the kit's files" -body {
+    lrange [header_lines [file join $scratch small] ss 27 3 1.8] 1 4
+} -result {{.include KIT/continuous/parameters_res_nom.spice} {.include KIT/continuous/parameters_cap_nom.spice}\
+    {.param inner_switch=1} {.include KIT/rescap/res_typical__cap_typical.spice}}
+
+test header-split-passives "resistors moved without the capacitors fail" -body {
+    header_lines [file join $scratch small] ss 27 3 1.8 high typical
+} -returnCodes error -match glob -result "*together*"
+
+test header-passive-name "a passive corner that is no corner fails" -body {
+    header_lines [file join $scratch small] ss 27 3 1.8 hi hi
+} -returnCodes error -match glob -result "*not typical, low or high*"
+
+test header-no-section "a kit without the mismatch section fails" -body {
+    header_lines [file join $scratch small] ff 27 3 1.8
+} -returnCodes error -match glob -result "*no complete section ff_mm*"
 
 test header-seed "a seed that is no whole number fails" -body {
     trim::hand_header [file join $scratch h.spice] [file join $scratch kit] ss 105 seven 1.8

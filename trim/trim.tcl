@@ -23,12 +23,22 @@ if {[info exists env(SIGNOFF_HEADER)]} {
     set temp [setting TEMP 27]
     set seed [setting SEED 1]
     set vdd [setting VDD 1.8]
+
+    # Pair the passives with the process, as the sign-off's corners do
+    set pairing {ss high ff low}
+    set passives [expr {[dict exists $pairing $corner] ? [dict get $pairing $corner] : "typical"}]
+    set res [setting RES $passives]
+    set cap [setting CAP $passives]
+
     set folder [file join $root build trim "${corner}_${temp}C_seed$seed"]
     file mkdir $folder
     set header [file join $folder header.spice]
     set kit [file join [setting PDK_ROOT /opt/pdk] [setting PDK sky130A]]
-    trim::hand_header $header $kit $corner $temp $seed $vdd
+    trim::hand_header $header $kit $corner $temp $seed $vdd $res $cap
     set netlist ""
+
+    # Start ngspice as the sign-off does, with the project's copy of its start-up lines
+    set env(SPICE_USERINIT_DIR) [file join $root ngspice]
 }
 
 # Write the deck: models, cells, top cell, fixture, dark photodiode
