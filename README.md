@@ -35,7 +35,8 @@ Light drives current into `in`, so the main TIA output falls and `outp` rises ab
 All figures below are from the schematic (every block as transistors with estimated wire loads, nothing drawn or
 extracted yet). They were made by `signoff run signoff/welkin_rx.toml` on the sources of commit ca24446, whose
 verdict was SIGNOFF OPEN. Where a bench prints a figure at two operating points (dark and a 20 uA mean), the worse
-one is given. Offset figures are over ten fixed-seed mismatch samples a corner.
+one is given. Offset figures are over ten fixed-seed mismatch samples a corner. The offset and trim rows were
+made later, by `signoff run signoff/welkin_rx.toml --only spec` on the sources with the rescaled trim DAC.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
@@ -48,9 +49,9 @@ one is given. Offset figures are over ten fixed-seed mismatch samples a corner.
 | Eye height | at least 50 mV | 528 | 456 | 479 |
 | Eye width | at least 0.6 UI | 0.985 | 0.970 | 0.990 |
 | Supply power | at most 20 mW at tt | 8.84 | | |
-| Offset after trim, worst sample | within 3 mV | -0.74 | -0.58 | -0.77 |
-| Untrimmed offset sigma over trim reach | at most 0.25 | 0.020 | 0.021 | 0.017 |
-| Offset sigma before and after trim | reported | 0.69, 0.29 mV | 0.69, 0.32 mV | 0.66, 0.50 mV |
+| Offset after trim, worst sample | within 3 mV | -0.083 | -0.088 | 0.087 |
+| Untrimmed offset sigma over trim reach | at most 0.25 | 0.128 | 0.153 | 0.109 |
+| Offset sigma before and after trim | reported | 0.68, 0.049 mV | 0.69, 0.051 mV | 0.66, 0.049 mV |
 | TIA loop phase margin | at least 45 deg | 76.0 | 64.1 | 83.5 |
 | Offset loop phase margin | at least 45 deg | 78.6 | 77.2 | 80.1 |
 | Residue 10 to 20 ns after a 1 ns pulse | at most 5 % | 0.043 | 0.033 | 0.063 |
@@ -58,6 +59,8 @@ one is given. Offset figures are over ten fixed-seed mismatch samples a corner.
 | Controlled over fixed return sink current after trim (own row) | at least 0.25 | 0.945 | 0.951 | 0.932 |
 | Output common mode after start-up against the live state (own row) | at most 20 mV | 0.0001 | 0.0002 | 0.0005 |
 | Pulse response after start-up over the live one (own row) | 0.8 to 1.25 | 1.003 | 1.002 | 1.007 |
+| Null shift of one trim LSB, worst sample (own row) | at most 0.25 mV | 0.182 | 0.156 | 0.207 |
+| Offset after trim in trim LSB, worst sample (own row) | within 1 | -0.46 | -0.60 | 0.47 |
 | Model bandwidth against transistors | at most 10 % | not built | | |
 | Model sensitivity at a BER of 1e-12 (stretch) | at most 3 uA OMA | not built | | |
 
@@ -73,10 +76,26 @@ Two commands cover normal work:
 | `make sim CORNER=tt` | Runs the whole receiver in ngspice on PRBS7 at 500 Mb/s at one corner and prints its figures |
 | `make check` | Runs the project's tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make trim CORNER=ss TEMP=105 SEED=7` runs the production trim search by hand on one mismatch sample. It builds its
-own model header from the kit's process section with mismatch, the temperature, the seed and `VDD` (1.8 V unless
-given), and prints the chosen code and the residual offset. `make test` runs the tests alone and ends with a line
-`N passed, N failed`.
+`make trim CORNER=ss TEMP=105 SEED=7` runs the production trim search by hand on one mismatch sample and prints
+the chosen code and the residual offset. It writes the same model header as the sign-off: the kit's process section
+with mismatch, written out with whole paths, the temperature, the seed, `reltol=1e-4` and `VDD` (1.8 V unless
+given). The passives follow the process as in the sign-off's corners (ss with resistors and capacitors high, ff
+with both low, any other process typical) unless you give `RES` and `CAP` (typical, low or high, both typical or
+neither). ngspice is started with the kit's start-up lines from `ngspice/.spiceinit` (`ngbehavior=hsa`,
+`ng_nomodcheck`, one thread), because without them it reads nf against W another way and simulates another
+circuit. The search then tightens its own session to reltol 1e-6, about 1 uV on the output nodes, which is far
+below one trim LSB. `make test` runs the tests alone and ends with a line `N passed, N failed`.
+
+A run by hand gives the same figures as the sign-off's sample of the same seed. On the current sources:
+
+| Figure | `make trim CORNER=tt TEMP=27 SEED=3` | `signoff run`, tt sample 3 |
+| --- | --- | --- |
+| `untrimmed_mv` | -0.3272 | -0.3272 |
+| `code` | 2 | 2 |
+| `offset_mv` | 0.0055 | 0.0055 |
+| `reach_mv` | 4.9581 | 4.9581 |
+| `lsb_mv` | 0.15994 | 0.15994 |
+| `residual_lsb` | 0.0343 | 0.0343 |
 
 The project needs `signoff`, the sign-off command of this machine image. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff/pending` lists every
@@ -104,6 +123,7 @@ search measures both end codes first, so it does not depend on that sign.
 | design/ | one SPICE subcircuit a block, and the top cell `welkin_rx` that only wires them |
 | benches/ | ngspice testbenches, the eye script and the PRBS7 source (generated by `scripts/prbs7_pwl.tcl`) |
 | trim/ | the production trim search |
+| ngspice/ | the kit's start-up lines for every ngspice run that the sign-off does not start |
 | lib/ | Tcl packages for the PRBS pattern, the eye, the trim search and the ngspice session |
 | signoff/ | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
 | tests/ | tcltest tests, their own input decks in `tests/cases/`, and the planted fault patches in `tests/faults/` |

@@ -19,9 +19,13 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | A pfet_01v8 sense pair left its tail at 1.76 V with 0.28 uA instead of 0.75 uA | The threshold of pfet_01v8 is near 1.0 V, which an early device check (drain junction forward biased) had hidden | The pair, the sources and the tail use pfet_01v8_lvt, and the reference degeneration was cut from 35k to 20k |
 | The loop's noise from 1 kHz to 1 MHz was 46 nA | The undegenerated NMOS mirror of the OTA had a gm close to the pair's and added 23 nA of flicker per device | 200 kOhm of degeneration under each mirror device, for 28.8 nA |
 | The return's noise was 41 nA | With L = 2 um the sinks' gate capacitance shunted their degeneration above about 16 MHz | The sinks use L = 0.5 um, for 27.6 nA |
-| DAC weights were off by up to 35% and not monotonic | In these models a device with nf > 1 does not scale with W (W = 4, nf = 4 gave 2.9 units) | Every ratio is built from repeated unit instances |
+| DAC weights were off by up to 35% and not monotonic (a scratch deck without the kit's start-up lines) | Without `ngbehavior=hsa` ngspice reads nf against W another way, so that deck simulated another circuit. With the sign-off's start-up lines and typical models, W = 4 with nf = 4 carries exactly 4.00 units of W = 1, while a single finger of W = 4 carries 4.6 to 5.3 units (Vgs of 0.4 to 1.2 V, L = 4) | Every ratio is built from repeated unit instances of one size, which the narrow-width effect cannot skew |
 | The DAC sourced 15 nA too little at fast_hot with trim_s high | A short lvt sign switch leaked into the idle sink mirror at 105 C | Long sign switches |
 | The DAC sink clipped at -128 nA at slow_cold with a long PMOS sign switch | The switch sat at the diode drain with about 1 V of gate drive | The sink path is selected by a pfet_01v8 switch that feeds its mirror from vdd |
+| One LSB moved the null by 0.94 to 1.43 mV, twice the untrimmed sigma, and the search chose only codes 0 and 1 (`trim` bench, every corner) | The output mirrors divided the 100 nA bit units by only 10 | The output mirrors divide by a further 7 (parallel units), for 0.12 to 0.21 mV a step |
+| A stack of seven units as the extra divider gave a ratio of 6.2 at code 1 and 7.3 at code 31, so the first steps were 1.3 times the average (scratch DAC deck, tt) | The stack and a single diode do not track between weak and moderate inversion | Seven parallel diode units and one output unit |
+| Cutting the bit units to 14 nA instead gave a first step of 3.1 nA against 2.0 nA on average at fast_hot (scratch DAC deck) | At 1.8 nA a unit the lvt PMOS diode of the source path sat at 45 mV of Vsg, out of saturation | The bits stay at 100 nA, and the last PMOS mirror of the source path is standard-threshold |
+| With reltol 1e-7 in the trim session, 6 of 10 samples fell back to a transient operating point (`trim` bench, slow_cold) | The tolerance is too tight for the -40 C operating point | reltol 1e-6 and vntol 10 nV, about 1 uV on the output nodes |
 | A 5 uA standing current could not absorb the input current error of either sign | The loop adds current to `in` only by turning its sink down, so an error larger than the standing current opens the loop | 10 uA standing current, and the trim bench refuses a part whose controlled sink carries less than a quarter of the fixed sink's current |
 
 ## Post-amplifier
