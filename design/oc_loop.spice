@@ -32,10 +32,15 @@ xnld2 filt dpos nld2_s vss sky130_fd_pr__nfet_01v8 w=3 l=20 nf=1 ad=0.87 as=0.87
 xrnld1 nld1_s vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrnld2 nld2_s vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
-* filter capacitor, about 10 pF
+* filter capacitor, about 10 pF in six units
 * The cap is larger than the usual 7 pF because the degenerated return gives G_ret near 80 uS,
 * and gm G_ret / (2 pi C) must stay near 11 S/s for the loop's low-frequency noise.
-xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcf1 filt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcf2 filt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcf3 filt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcf4 filt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcf5 filt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcf6 filt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 
 * controlled sink
 * L is only 0.5 um so that Cgs does not bypass the 6.9k degeneration below 250 MHz.
@@ -44,7 +49,8 @@ xrnret nret_s vss vss sky130_fd_pr__res_high_po w=1.41 l=28.65
 
 * fixed sink with filtered gate
 xrfg ib_oc nfix_g vss sky130_fd_pr__res_high_po w=0.35 l=250
-xcfg nfix_g vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcfg1 nfix_g vss sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63
+xcfg2 nfix_g vss sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63
 xnretr retr nfix_g nretr_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 xrnretr nretr_s vss vss sky130_fd_pr__res_high_po w=1.41 l=85.07
 
