@@ -6,7 +6,7 @@ TEMP ?= 27
 SEED ?= 1
 VDD ?= 1.8
 
-.PHONY: sim trim test check pending layout model-check prbs
+.PHONY: sim trim test check pending core-gds layout model-check prbs
 
 # whole receiver on PRBS7 at one corner
 sim:
@@ -19,8 +19,8 @@ trim:
 test:
 	tclsh tests/run.tcl
 
-# project tests, then every sign-off configuration
-check: test
+# project tests and the drawn core, then every sign-off configuration
+check: test core-gds
 	@for config in $(CONFIGS); do \
 	    echo "make: signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -31,7 +31,21 @@ pending:
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
-layout model-check:
+# draw the core from the kit's generators
+core-gds:
+	@mkdir -p build/layout
+	@rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+	@test -s build/layout/core.gds
+
+# drawn core: DRC, LVS, extraction and its bandwidth row, then the cross-side coupling
+layout: core-gds
+	@signoff run signoff/core.toml; status=$$?; \
+	signoff extract signoff/core.toml core > /dev/null && \
+	tclsh scripts/coupling.tcl build/extracted/core.spice || status=1; \
+	exit $$status
+
+model-check:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 # regenerate the PRBS7 photocurrent source

@@ -15,13 +15,4 @@ XCdummy inr vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * negative capacitance
 Xnc in inr vdd vss ib_nc nc_cell
 
-* wire estimate
-Cwire_in in vss 25f
-* wire estimate
-Cwire_inr inr vss 25f
-* wire estimate
-Cwire_out out vss 15f
-* wire estimate
-Cwire_outr outr vss 15f
-
 .ends core

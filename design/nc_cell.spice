@@ -15,32 +15,32 @@ XCc sa sb sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 * bias diode
 XMdn ib_nc ib_nc rdn vss sky130_fd_pr__nfet_01v8 w=16 l=1
 + ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRdn rdn vss vss sky130_fd_pr__res_high_po w=1.41 l=28.65
+XRdn rdn vss vss sky130_fd_pr__res_high_po_1p41 l=28.65
 
 * tails
 * Two diode units each (20 uA). The degeneration is limited to about 70 mV, because the pair sources sit only 0.16 V above vss at slow_cold.
 XMta sa ib_nc rta vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2
 + ad=9.28 as=9.28 pd=33.2 ps=33.2
-XRta rta vss vss sky130_fd_pr__res_high_po w=1.41 l=13.76
+XRta rta vss vss sky130_fd_pr__res_high_po_1p41 l=13.76
 XMtb sb ib_nc rtb vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2
 + ad=9.28 as=9.28 pd=33.2 ps=33.2
-XRtb rtb vss vss sky130_fd_pr__res_high_po w=1.41 l=13.76
+XRtb rtb vss vss sky130_fd_pr__res_high_po_1p41 l=13.76
 
 * PMOS reference
 XMsink pbias ib_nc rsink vss sky130_fd_pr__nfet_01v8 w=16 l=1
 + ad=4.64 as=4.64 pd=32.6 ps=32.6
-XRsink rsink vss vss sky130_fd_pr__res_high_po w=1.41 l=28.65
+XRsink rsink vss vss sky130_fd_pr__res_high_po_1p41 l=28.65
 XMdp pbias pbias rdp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRdp vdd rdp vss sky130_fd_pr__res_high_po w=0.69 l=94.18
+XRdp vdd rdp vss sky130_fd_pr__res_high_po_0p69 l=94.18
 
 * PMOS sources
 * Two units each with about 0.45 V of degeneration. The gate is kept small because its Cgs bypasses the resistor at high frequency.
 XMsa in pbias rsa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2
 + ad=2.32 as=2.32 pd=9.2 ps=9.2
-XRsa vdd rsa vss sky130_fd_pr__res_high_po w=1.41 l=96.23
+XRsa vdd rsa vss sky130_fd_pr__res_high_po_1p41 l=96.23
 XMsb inr pbias rsb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2
 + ad=2.32 as=2.32 pd=9.2 ps=9.2
-XRsb vdd rsb vss sky130_fd_pr__res_high_po w=1.41 l=96.23
+XRsb vdd rsb vss sky130_fd_pr__res_high_po_1p41 l=96.23
 
 .ends nc_cell

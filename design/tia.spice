@@ -10,6 +10,8 @@ XMp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12
 
 * feedback resistor
 * About 10 kOhm at tt, which gives 9.3 kOhm of transimpedance with the open-loop gain near 10.
-XRf fb out vss sky130_fd_pr__res_high_po w=1.41 l=42.75
+* Drawn as two series halves interleaved with the other TIA's, so each half has its own end contacts.
+XRf1 fb rf_mid vss sky130_fd_pr__res_high_po_1p41 l=21.375
+XRf2 rf_mid out vss sky130_fd_pr__res_high_po_1p41 l=21.375
 
 .ends tia

@@ -1,0 +1,467 @@
+# Receiver core layout
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# Coordinates are in um. Every device comes from the kit's generators.
+
+set output build/layout/core.gds
+
+# paint a rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# paint a straight wire of the given width between two points, with square ends
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+    } else {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    }
+}
+
+# paint a square contact with its landing pads
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# stack vias from one metal to another at a point
+# Metal painted over a contact replaces it, so the cuts are kept and painted last.
+set cuts {}
+proc via {from to x y} {
+    global cuts
+    # Off-grid cuts are dropped when the GDS is written, so centre them on a 10 nm grid.
+    set x [expr {round($x * 100.0) / 100.0}]
+    set y [expr {round($y * 100.0) / 100.0}]
+    set layers {1 {metal1 via1 metal2} 2 {metal2 via2 metal3} 3 {metal3 via3 metal4}}
+    set pads {metal1 0.32 metal2 0.38 metal3 0.5 metal4 0.5}
+    for {set level $from} {$level < $to} {incr level} {
+        lassign [dict get $layers $level] below cut above
+        square $below $x $y [dict get $pads $below]
+        square $above $x $y [dict get $pads $above]
+        set half [expr {$level == 1 ? 0.13 : ($level == 2 ? 0.14 : 0.16)}]
+        lappend cuts [list $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    }
+}
+
+# paint every cut kept so far
+proc paint_cuts {} {
+    global cuts
+    foreach cut $cuts {
+        rect {*}$cut
+    }
+    set cuts {}
+}
+
+# label a port on metal in the top cell
+# The pad puts the label on a shape of the top cell even where the metal below it is a device's.
+proc port {name layer x y} {
+    square $layer $x $y [expr {$layer eq "metal1" ? 0.32 : 0.5}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
+# generate a device and place its origin at a point
+# Identical parameters give one generated cell, so the cells are cached by parameters.
+set generated [dict create]
+proc place {name device parameters x y {orientation 0}} {
+    global generated
+    set key [list $device {*}$parameters]
+    if {![dict exists $generated $key]} {
+        dict set generated $key [magic::gencell_makecell sky130::$device {*}$parameters]
+        load core -silent
+        select top cell
+        edit
+    }
+    set cell [dict get $generated $key]
+    box values 0 0 0 0
+    if {$orientation == 0} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell $orientation child 0 0 parent ${x}um ${y}um
+    }
+    identify $name
+    select clear
+}
+
+# finger pitch of the kit's MOS generator
+proc pitch {l} {
+    return [expr {max($l + 0.29, 0.48)}]
+}
+
+# draw a MOS unit with straps on its fingers
+# Even source/drain strips go to one metal2 strap and odd strips to another, each
+# given as {y end} where end is the x the strap runs out to. The gate pads are
+# joined by metal1 straps on the sides listed in gates, run out to gatex.
+proc mos {name device w l nf x y even odd gates gatex {rings {}}} {
+    set parameters [list w $w l $l nf $nf viagb 100 viagt 100]
+    place $name $device $parameters $x $y
+    set p [pitch $l]
+    set pfet [string match *pfet* $device]
+    set padoffset [expr {$w / 2.0 + ($pfet ? 0.32 : 0.275)}]
+    set padhalf [expr {max($l / 2.0 - 0.02, 0.145)}]
+
+    # source and drain straps
+    foreach parity {0 1} strap [list $even $odd] {
+        if {$strap eq ""} continue
+        lassign $strap sy end
+        set xs {}
+        for {set k $parity} {$k <= $nf} {incr k 2} {
+            set sx [expr {$x + ($k - $nf / 2.0) * $p}]
+            lappend xs $sx
+            via 1 2 $sx $sy
+        }
+        set left [expr {min([lindex $xs 0] - 0.2, [expr {$end eq "" ? $x : $end}])}]
+        set right [expr {max([lindex $xs end] + 0.2, [expr {$end eq "" ? $x : $end}])}]
+        rect metal2 $left [expr {$sy - 0.25}] $right [expr {$sy + 0.25}]
+    }
+
+    # gate straps
+    foreach side $gates {
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        set gy [expr {$y + $sign * $padoffset}]
+        set xs {}
+        for {set j 0} {$j < $nf} {incr j} {
+            # Short gates take their contacts top and bottom in turn.
+            if {$l < 0.3 && (($j % 2 == 0) != ($side eq "bottom"))} continue
+            lappend xs [expr {$x + ($j + 0.5 - $nf / 2.0) * $p}]
+        }
+        set left [expr {[lindex $xs 0] - $padhalf}]
+        set right [expr {[lindex $xs end] + $padhalf}]
+        if {$gatex ne ""} {
+            set left [expr {min($left, $gatex)}]
+            set right [expr {max($right, $gatex)}]
+        }
+        rect metal1 $left [expr {$gy - 0.115}] $right [expr {$gy + 0.115}]
+    }
+    if {[llength $gates] == 2 && $gatex ne ""} {
+        wire metal1 0.3 $gatex [expr {$y - $padoffset}] $gatex [expr {$y + $padoffset}]
+    }
+}
+
+# gate pad height of a unit, from its centre
+proc gatey {device w y side} {
+    set offset [expr {$w / 2.0 + ([string match *pfet* $device] ? 0.32 : 0.275)}]
+    return [expr {$side eq "top" ? $y + $offset : $y - $offset}]
+}
+
+# ring strap height of a unit, from its centre
+proc ringy {device w y side} {
+    set offset [expr {$w / 2.0 + ([string match *pfet* $device] ? 0.83 : 0.785)}]
+    return [expr {$side eq "top" ? $y + $offset : $y - $offset}]
+}
+
+load core -silent
+select top cell
+edit
+
+# inverters, main (A) and replica (B) in ABBA columns
+# Each column holds one half of an inverter, NMOS below PMOS. Mirrored columns keep
+# every input wire beside its own side's wires, so out never runs next to inr.
+set nmos_y 40.0
+set pmos_y 50.0
+set inverter {A1 4 1 in out  B1 12 -1 inr outr  B2 20 1 inr outr  A2 28 -1 in out}
+set busy {out 57.0 outr 55.0}
+foreach {column x m gate drain} $inverter {
+    set gatex [expr {$x - 3.0 * $m}]
+    set drainx [expr {$x + 3.0 * $m}]
+    mos xn$column sky130_fd_pr__nfet_01v8_lvt 3 0.15 4 $x $nmos_y \
+        [list [expr {$nmos_y - 0.75}] ""] [list [expr {$nmos_y + 0.75}] $drainx] {top bottom} $gatex
+    mos xp$column sky130_fd_pr__pfet_01v8_lvt 5 0.35 6 $x $pmos_y \
+        [list [expr {$pmos_y + 1.5}] ""] [list [expr {$pmos_y - 1.5}] $drainx] {top bottom} $gatex
+
+    # sources to the rails
+    set vss_y [ringy nfet 3 $nmos_y bottom]
+    set vdd_y [ringy pfet 5 $pmos_y top]
+    wire metal2 0.3 $x $vss_y $x [expr {$nmos_y - 0.75}]
+    via 1 2 $x $vss_y
+    wire metal2 0.3 $x [expr {$pmos_y + 1.5}] $x $vdd_y
+    via 1 2 $x $vdd_y
+
+    # gate from the NMOS straps up to the PMOS strap
+    wire metal1 0.3 $gatex [gatey nfet 3 $nmos_y bottom] $gatex [gatey pfet 5 $pmos_y bottom]
+
+    # drain up to its output bus
+    set top [dict get $busy $drain]
+    wire metal2 0.4 $drainx [expr {$nmos_y + 0.5}] $drainx $top
+    via 2 3 $drainx $top
+}
+
+# rails over the ring straps
+set vss_inverter [ringy nfet 3 $nmos_y bottom]
+set vdd_rail [ringy pfet 5 $pmos_y top]
+set vss_inverter [expr {$vss_inverter - 0.1}]
+set vdd_rail [expr {$vdd_rail + 0.1}]
+wire metal1 0.43 -9.5 $vss_inverter 41.5 $vss_inverter
+wire metal1 0.43 -22.0 $vdd_rail 63.0 $vdd_rail
+
+# output buses above the PMOS row
+wire metal3 0.4 6.8 57.0 25.2 57.0
+wire metal3 0.4 8.8 55.0 23.2 55.0
+
+# input channel over the NC pair row
+# in and inr run as equal, mirrored buses, each between grounded metal3 shields.
+set in_y 29.8
+set inr_y 28.2
+set channel_left -2.6
+set channel_right 34.6
+wire metal3 0.4 $channel_left $in_y $channel_right $in_y
+wire metal3 0.4 $channel_left $inr_y $channel_right $inr_y
+foreach shield_y {30.75 29.0 27.35} {
+    wire metal3 0.4 -3.6 $shield_y 35.8 $shield_y
+}
+foreach shield_x {-3.4 35.6} {
+    wire metal3 0.4 $shield_x 27.35 $shield_x 30.75
+}
+
+# inverter gates down to the channel
+set gate_y [gatey nfet 3 $nmos_y bottom]
+wire metal1 0.23 15.0 $gate_y 17.0 $gate_y
+foreach {x net_y} [list 1.0 $in_y 31.0 $in_y 16.0 $inr_y] {
+    via 1 2 $x $gate_y
+    wire metal2 0.3 $x $gate_y $x $net_y
+    via 2 3 $x $net_y
+}
+
+# NC pair, cross-coupled, in ABBA columns
+# A is the device with its drain on in (Ma), B the one with its drain on inr (Mb).
+set pair_y 28.0
+set tail_y 15.0
+set pair {A1 7 1  B1 13 -1  B2 19 1  A2 25 -1}
+foreach {column x m} $pair {
+    set gatex [expr {$x - 2.0 * $m}]
+    if {[string index $column 0] eq "A"} {
+        set drain_y $in_y
+        set gate_net_y $inr_y
+        set link_y 20.0
+    } else {
+        set drain_y $inr_y
+        set gate_net_y $in_y
+        set link_y 18.5
+    }
+    mos xpair$column sky130_fd_pr__nfet_01v8_lvt 4 0.15 3 $x $pair_y \
+        [list 26.8 ""] [list $drain_y ""] {top bottom} $gatex
+    via 2 3 $x $drain_y
+    via 1 3 $gatex $gate_net_y
+
+    # tie the top shield to the ring
+    via 1 3 $x [ringy nfet 4 $pair_y top]
+
+    # source down to the tail drain
+    wire metal2 0.3 $x 26.8 $x $link_y
+}
+
+# NC tails in the same ABBA columns, with the bias diode and the PMOS reference sink at the ends
+# All six share one gate strap on ib_nc, so the tails mirror the diode closely.
+set tail {Mdn 1 20.0 11.0  A1 7 20.0 12.5  B1 13 18.5 11.0  B2 19 18.5 11.0  A2 25 20.0 12.5  Msink 31 20.0 11.0}
+foreach {column x drain_y source_y} $tail {
+    set gates {bottom}
+    if {$column eq "Mdn"} {
+        set gates {top bottom}
+    }
+    mos xtail$column sky130_fd_pr__nfet_01v8 16 1 1 $x $tail_y \
+        [list $source_y ""] [list $drain_y ""] $gates ""
+    if {[string match {[AB]*} $column]} {
+        via 2 3 $x $drain_y
+        via 2 3 $x $source_y
+    }
+}
+set ib_nc_y [gatey nfet 16 $tail_y bottom]
+wire metal1 0.23 0.4 $ib_nc_y 31.6 $ib_nc_y
+set vss_tail [expr {[ringy nfet 16 $tail_y bottom] - 0.1}]
+wire metal1 0.43 -22.0 $vss_tail 60.0 $vss_tail
+
+# diode drain to its own gate
+wire metal2 0.3 1.0 20.0 1.0 [gatey nfet 16 $tail_y top]
+via 1 2 1.0 [gatey nfet 16 $tail_y top]
+
+# tail buses
+wire metal3 0.4 7.0 20.0 25.0 20.0
+wire metal3 0.4 11.6 18.5 19.0 18.5
+wire metal3 0.4 1.0 12.5 25.0 12.5
+wire metal3 0.4 13.0 11.0 31.0 11.0
+
+# straight res_high_po of the characterised width named in device, by its length
+# Returns the centre heights of its two terminal pads and of its lower ring strap.
+# The tap ring sits with its top strap at ring_top.
+proc resistor {name device l x ring_top} {
+    set half [expr {$l / 2.0}]
+    set y [expr {$ring_top - $half - 2.7625}]
+    place $name $device [list l $l viagb 100 viagt 100] $x $y
+    return [list [expr {$y - $half - 1.0}] [expr {$y + $half + 1.0}] [expr {$y - $half - 2.6475}]]
+}
+
+# tie a terminal pad to the tap ring beside it
+proc to_ring {x pad_y ring_y} {
+    rect metal1 [expr {$x - 0.5}] $pad_y [expr {$x + 0.5}] $ring_y
+}
+
+# folded res_high_po, turned so that both terminals are at the top
+# Returns the terminal centres, left one first, their height, and the lower ring strap.
+proc snake {name device total x ring_top} {
+    global cuts
+    # Magic extracts four segments of length s as 4 s plus three times this bend length.
+    set bend [expr {$device eq "sky130_fd_pr__res_high_po_0p69" ? 0.19 : -0.53}]
+    # Keep every edge on the 5 nm grid, or the turned cell breaks up into slivers.
+    set segment [expr {round(($total - 3 * $bend) * 25.0) / 100.0}]
+    set half [expr {$segment / 2.0}]
+    set y [expr {round(($ring_top - $half - 2.02) * 100.0) / 100.0}]
+    place $name $device [list l $segment nx 4 snake 1 viagb 100 viagt 100] $x $y 180
+    if {$device eq "sky130_fd_pr__res_high_po_0p69"} {
+        set inner 1.41
+        set outer 2.1
+    } else {
+        set inner 2.13
+        set outer 3.54
+    }
+    set bottom [expr {$y + $half - 0.82}]
+    set top [expr {$y + $half + 1.34}]
+    set centres {}
+    foreach sign {-1 1} {
+        set x1 [expr {$x + $sign * $inner}]
+        set x2 [expr {$x + $sign * $outer}]
+        lappend cuts [list mcon [expr {min($x1, $x2) + 0.1}] [expr {$bottom + 0.1}] [expr {max($x1, $x2) - 0.1}] [expr {$top - 0.1}]]
+        rect metal1 [expr {min($x1, $x2) + 0.04}] [expr {$bottom + 0.04}] [expr {max($x1, $x2) - 0.04}] [expr {$top - 0.04}]
+        lappend centres [expr {($x1 + $x2) / 2.0}]
+    }
+    return [list {*}$centres [expr {($bottom + $top) / 2.0}] [expr {$y - $half - 1.905}]]
+}
+
+# tail and bias resistors under the tail row, with their tap rings on the vss rail
+wire metal1 1.43 -22.0 5.615 60.0 5.615
+foreach {name l x net} {xrdn 28.65 -2.6 rdn  xrta 13.76 1.0 rta  xrtb 13.76 31.0 rtb  xrsink 28.65 34.6 rsink} {
+    lassign [resistor $name sky130_fd_pr__res_high_po_1p41 $l $x 5.13] low high ring
+    to_ring $x $low $ring
+    set terminal($net) [list $x $high]
+}
+lassign $terminal(rta) x y
+via 1 3 $x $y
+wire metal3 0.4 $x $y $x 12.5
+lassign $terminal(rtb) x y
+via 1 3 $x $y
+wire metal3 0.4 $x $y $x 11.0
+lassign $terminal(rdn) x y
+via 1 2 $x $y
+wire metal2 0.3 $x $y $x 11.0
+wire metal2 0.5 $x 11.0 1.0 11.0
+lassign $terminal(rsink) x y
+via 1 2 $x $y
+wire metal2 0.3 $x $y $x 11.0
+wire metal2 0.5 31.0 11.0 $x 11.0
+
+# MIM capacitors side by side under the tails: Cc between the pair sources, and the photodiode dummy
+place xcc sky130_fd_pr__cap_mim_m3_1 {w 5.77 l 5.77} 8.5 -5.0
+place xcdummy sky130_fd_pr__cap_mim_m3_1 {w 9.85 l 9.85} 21.5 -5.0
+
+# Cc top plate to sa, bottom plate to sb
+wire metal4 0.6 8.5 -3.0 8.5 20.0
+via 3 4 8.5 20.0
+wire metal4 0.48 12.055 -5.0 12.055 18.5
+via 3 4 12.055 18.5
+
+# dummy top plate to inr, bottom plate to vss
+wire metal4 0.6 20.0 -1.0 20.0 $inr_y
+via 3 4 20.0 $inr_y
+wire metal4 0.48 27.095 -5.0 27.095 5.615
+via 1 4 27.095 5.615
+
+# NC current sources, folded resistors and the PMOS reference diode beside the PMOS row
+# Msa and Msb mirror each other about the centre, as do their drops into the channel.
+set source_y 50.5
+set strap_y 50.84
+set pbias_y 50.0
+lassign [snake xrsa sky130_fd_pr__res_high_po_1p41 96.23 -14.5 52.6] vdd_a rsa terminal_y ring_a
+lassign [snake xrsb sky130_fd_pr__res_high_po_1p41 96.23 46.5 52.6] rsb vdd_b terminal_y ring_b
+lassign [snake xrdp sky130_fd_pr__res_high_po_0p69 94.18 60.0 52.6] rdp vdd_p terminal_y ring_p
+foreach {name x drop gatex resistor net_y} [list xmsa -5.0 -2.0 -8.0 $rsa $in_y  xmsb 37.0 34.0 40.0 $rsb $inr_y] {
+    mos $name sky130_fd_pr__pfet_01v8_lvt 4 1 2 $x $source_y \
+        [list $strap_y $resistor] [list 49.2 $drop] {top bottom} $gatex
+    via 1 2 $resistor $strap_y
+    wire metal2 0.4 $drop 49.2 $drop $net_y
+    via 2 3 $drop $net_y
+    via 1 4 $gatex $pbias_y
+}
+mos xmdp sky130_fd_pr__pfet_01v8_lvt 4 1 1 54.0 $source_y \
+    [list 49.2 52.0] [list $strap_y $rdp] {top bottom} 52.0
+via 1 2 $rdp $strap_y
+via 1 2 52.0 49.2
+via 1 4 52.0 $pbias_y
+
+# resistor tops to vdd, rings to the vss rail below
+foreach x [list $vdd_a $vdd_b $vdd_p] {
+    via 1 2 $x $terminal_y
+    wire metal2 0.3 $x $terminal_y $x $vdd_rail
+    via 1 2 $x $vdd_rail
+}
+foreach x {-14.5 46.5 60.0} ring [list $ring_a $ring_b $ring_p] {
+    via 1 2 $x $ring
+    wire metal2 0.3 $x $ring $x 5.615
+    via 1 2 $x 5.615
+}
+
+# pbias from the sink up to the source gates
+wire metal2 0.5 31.0 20.0 32.6 20.0
+via 2 4 32.6 20.0
+wire metal4 0.4 32.6 20.0 32.6 $pbias_y
+wire metal4 0.4 -8.0 $pbias_y 52.0 $pbias_y
+
+# feedback resistors, two halves each, interleaved ABBA with a dummy at each end
+set rf_low 0
+foreach {name x} {xrfd1 7.0  xrfa1 10.6  xrfb1 14.2  xrfb2 17.8  xrfa2 21.4  xrfd2 25.0} {
+    lassign [resistor $name sky130_fd_pr__res_high_po_1p41 21.375 $x 84.95] rf_low rf_high rf_ring
+    set rf_x($name) $x
+}
+set rf_top 84.835
+foreach x [list $rf_x(xrfd1) $rf_x(xrfd2)] {
+    to_ring $x $rf_low $rf_ring
+    to_ring $x $rf_high $rf_top
+}
+wire metal1 0.43 -20.5 [expr {$rf_ring - 0.1}] 27.0 [expr {$rf_ring - 0.1}]
+
+# halves joined at the top
+rect metal1 $rf_x(xrfb1) [expr {$rf_high - 0.6}] $rf_x(xrfb2) [expr {$rf_high + 0.6}]
+via 1 2 $rf_x(xrfa1) $rf_high
+via 1 2 $rf_x(xrfa2) $rf_high
+wire metal2 0.4 $rf_x(xrfa1) $rf_high $rf_x(xrfa2) $rf_high
+
+# lower ends to the outputs
+via 1 3 $rf_x(xrfa2) $rf_low
+wire metal3 0.4 $rf_x(xrfa2) $rf_low $rf_x(xrfa2) 57.0
+via 1 2 $rf_x(xrfb2) $rf_low
+wire metal2 0.4 $rf_x(xrfb2) $rf_low $rf_x(xrfb2) 55.0
+via 2 3 $rf_x(xrfb2) 55.0
+
+# vss links between the rails
+foreach x {-9.0 41.0} {
+    via 1 2 $x $vss_inverter
+    wire metal2 0.3 $x $vss_inverter $x 5.615
+    via 1 2 $x 5.615
+}
+foreach x {-3.4 35.6} {
+    via 2 3 $x 27.35
+    wire metal2 0.3 $x 27.35 $x 5.615
+    via 1 2 $x 5.615
+}
+via 1 2 -20.5 5.615
+wire metal2 0.3 -20.5 5.615 -20.5 [expr {$rf_ring - 0.1}]
+via 1 2 -20.5 [expr {$rf_ring - 0.1}]
+
+# ports
+port in metal3 10.0 $in_y
+port inr metal3 22.0 $inr_y
+port fb metal1 $rf_x(xrfa1) $rf_low
+port fbr metal1 $rf_x(xrfb1) $rf_low
+port out metal3 16.0 57.0
+port outr metal3 16.0 55.0
+port vdd metal1 16.0 $vdd_rail
+port vss metal1 16.0 5.615
+port ib_nc metal1 16.0 $ib_nc_y
+
+paint_cuts
+gds write $output
+quit -noprompt
