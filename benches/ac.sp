@@ -22,13 +22,10 @@ foreach mean 0 50e-6
   op
 
   * smallest Vds - Vdsat over the signal path, the next stage included
+  * The core is simulated from its extracted layout, whose devices are renumbered, so only
+  * the blocks after it and the return are listed.
   set worst = 10
-  foreach device xdut.xcore.xmain.xmn.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt xdut.xcore.xreplica.xmn.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xcore.xreplica.xmp.msky130_fd_pr__pfet_01v8_lvt xdut.xcore.xnc.xma.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xcore.xnc.xmb.msky130_fd_pr__nfet_01v8_lvt xdut.xcore.xnc.xmta.msky130_fd_pr__nfet_01v8
-+ xdut.xcore.xnc.xmtb.msky130_fd_pr__nfet_01v8 xdut.xcore.xnc.xmsa.msky130_fd_pr__pfet_01v8_lvt
-+ xdut.xcore.xnc.xmsb.msky130_fd_pr__pfet_01v8_lvt xdut.xoc.xnret.msky130_fd_pr__nfet_01v8_lvt
+  foreach device xdut.xoc.xnret.msky130_fd_pr__nfet_01v8_lvt
 + xdut.xoc.xnretr.msky130_fd_pr__nfet_01v8_lvt xdut.xoc.xpret.msky130_fd_pr__pfet_01v8_lvt
 + xdut.xoc.xpretr.msky130_fd_pr__pfet_01v8_lvt xdut.xpa.xpairp.msky130_fd_pr__nfet_01v8_lvt
 + xdut.xpa.xpairn.msky130_fd_pr__nfet_01v8_lvt xdut.xpa.xtailp.msky130_fd_pr__nfet_01v8_lvt
