@@ -31,10 +31,7 @@ proc square {layer x y size} {
 }
 
 # stack vias from one metal to another at a point
-# Metal painted over a contact replaces it, so the cuts are kept and painted last.
-set cuts {}
 proc via {from to x y} {
-    global cuts
     # Off-grid cuts are dropped when the GDS is written, so centre them on a 10 nm grid.
     set x [expr {round($x * 100.0) / 100.0}]
     set y [expr {round($y * 100.0) / 100.0}]
@@ -44,18 +41,8 @@ proc via {from to x y} {
         lassign [dict get $layers $level] below cut above
         square $below $x $y [dict get $pads $below]
         square $above $x $y [dict get $pads $above]
-        set half [expr {$level == 1 ? 0.13 : ($level == 2 ? 0.14 : 0.16)}]
-        lappend cuts [list $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+        square $cut $x $y [expr {$level == 1 ? 0.26 : ($level == 2 ? 0.28 : 0.32)}]
     }
-}
-
-# paint every cut kept so far
-proc paint_cuts {} {
-    global cuts
-    foreach cut $cuts {
-        rect {*}$cut
-    }
-    set cuts {}
 }
 
 # label a port on metal in the top cell
@@ -80,7 +67,7 @@ proc place {name device parameters x y {orientation 0}} {
     }
     set cell [dict get $generated $key]
     box values 0 0 0 0
-    if {$orientation == 0} {
+    if {$orientation eq "0"} {
         getcell $cell child 0 0 parent ${x}um ${y}um
     } else {
         getcell $cell $orientation child 0 0 parent ${x}um ${y}um
@@ -97,10 +84,11 @@ proc pitch {l} {
 # draw a MOS unit with straps on its fingers
 # Even source/drain strips go to one metal2 strap and odd strips to another, each
 # given as {y end} where end is the x the strap runs out to. The gate pads are
-# joined by metal1 straps on the sides listed in gates, run out to gatex.
-proc mos {name device w l nf x y even odd gates gatex {rings {}}} {
+# joined by metal1 straps on the sides listed in gates, run out to gatex. A mirror
+# of -1 flips the unit left to right, so that ABBA columns are true mirror images.
+proc mos {name device w l nf x y even odd gates gatex {mirror 1}} {
     set parameters [list w $w l $l nf $nf viagb 100 viagt 100]
-    place $name $device $parameters $x $y
+    place $name $device $parameters $x $y [expr {$mirror < 0 ? "h" : 0}]
     set p [pitch $l]
     set pfet [string match *pfet* $device]
     set padoffset [expr {$w / 2.0 + ($pfet ? 0.32 : 0.275)}]
@@ -112,10 +100,11 @@ proc mos {name device w l nf x y even odd gates gatex {rings {}}} {
         lassign $strap sy end
         set xs {}
         for {set k $parity} {$k <= $nf} {incr k 2} {
-            set sx [expr {$x + ($k - $nf / 2.0) * $p}]
+            set sx [expr {$x + $mirror * ($k - $nf / 2.0) * $p}]
             lappend xs $sx
             via 1 2 $sx $sy
         }
+        set xs [lsort -real $xs]
         set left [expr {min([lindex $xs 0] - 0.2, [expr {$end eq "" ? $x : $end}])}]
         set right [expr {max([lindex $xs end] + 0.2, [expr {$end eq "" ? $x : $end}])}]
         rect metal2 $left [expr {$sy - 0.25}] $right [expr {$sy + 0.25}]
@@ -129,8 +118,9 @@ proc mos {name device w l nf x y even odd gates gatex {rings {}}} {
         for {set j 0} {$j < $nf} {incr j} {
             # Short gates take their contacts top and bottom in turn.
             if {$l < 0.3 && (($j % 2 == 0) != ($side eq "bottom"))} continue
-            lappend xs [expr {$x + ($j + 0.5 - $nf / 2.0) * $p}]
+            lappend xs [expr {$x + $mirror * ($j + 0.5 - $nf / 2.0) * $p}]
         }
+        set xs [lsort -real $xs]
         set left [expr {[lindex $xs 0] - $padhalf}]
         set right [expr {[lindex $xs end] + $padhalf}]
         if {$gatex ne ""} {
@@ -171,9 +161,9 @@ foreach {column x m gate drain} $inverter {
     set gatex [expr {$x - 3.0 * $m}]
     set drainx [expr {$x + 3.0 * $m}]
     mos xn$column sky130_fd_pr__nfet_01v8_lvt 3 0.15 4 $x $nmos_y \
-        [list [expr {$nmos_y - 0.75}] ""] [list [expr {$nmos_y + 0.75}] $drainx] {top bottom} $gatex
+        [list [expr {$nmos_y - 0.75}] ""] [list [expr {$nmos_y + 0.75}] $drainx] {top bottom} $gatex $m
     mos xp$column sky130_fd_pr__pfet_01v8_lvt 5 0.35 6 $x $pmos_y \
-        [list [expr {$pmos_y + 1.5}] ""] [list [expr {$pmos_y - 1.5}] $drainx] {top bottom} $gatex
+        [list [expr {$pmos_y + 1.5}] ""] [list [expr {$pmos_y - 1.5}] $drainx] {top bottom} $gatex $m
 
     # sources to the rails
     set vss_y [ringy nfet 3 $nmos_y bottom]
@@ -245,7 +235,7 @@ foreach {column x m} $pair {
         set link_y 18.5
     }
     mos xpair$column sky130_fd_pr__nfet_01v8_lvt 4 0.15 3 $x $pair_y \
-        [list 26.8 ""] [list $drain_y ""] {top bottom} $gatex
+        [list 26.8 ""] [list $drain_y ""] {top bottom} $gatex $m
     via 2 3 $x $drain_y
     via 1 3 $gatex $gate_net_y
 
@@ -258,14 +248,15 @@ foreach {column x m} $pair {
 
 # NC tails in the same ABBA columns, with the bias diode and the PMOS reference sink at the ends
 # All six share one gate strap on ib_nc, so the tails mirror the diode closely.
-set tail {Mdn 1 20.0 11.0  A1 7 20.0 12.5  B1 13 18.5 11.0  B2 19 18.5 11.0  A2 25 20.0 12.5  Msink 31 20.0 11.0}
-foreach {column x drain_y source_y} $tail {
+set tail {Mdn 1 1 20.0 11.0  A1 7 1 20.0 12.5  B1 13 -1 18.5 11.0  B2 19 1 18.5 11.0  A2 25 -1 20.0 12.5
+    Msink 31 -1 20.0 11.0}
+foreach {column x m drain_y source_y} $tail {
     set gates {bottom}
     if {$column eq "Mdn"} {
         set gates {top bottom}
     }
     mos xtail$column sky130_fd_pr__nfet_01v8 16 1 1 $x $tail_y \
-        [list $source_y ""] [list $drain_y ""] $gates ""
+        [list $source_y ""] [list $drain_y ""] $gates "" $m
     if {[string match {[AB]*} $column]} {
         via 2 3 $x $drain_y
         via 2 3 $x $source_y
@@ -304,7 +295,6 @@ proc to_ring {x pad_y ring_y} {
 # folded res_high_po, turned so that both terminals are at the top
 # Returns the terminal centres, left one first, their height, and the lower ring strap.
 proc snake {name device total x ring_top} {
-    global cuts
     # Magic extracts four segments of length s as 4 s plus three times this bend length.
     set bend [expr {$device eq "sky130_fd_pr__res_high_po_0p69" ? 0.19 : -0.53}]
     # Keep every edge on the 5 nm grid, or the turned cell breaks up into slivers.
@@ -325,7 +315,7 @@ proc snake {name device total x ring_top} {
     foreach sign {-1 1} {
         set x1 [expr {$x + $sign * $inner}]
         set x2 [expr {$x + $sign * $outer}]
-        lappend cuts [list mcon [expr {min($x1, $x2) + 0.1}] [expr {$bottom + 0.1}] [expr {max($x1, $x2) - 0.1}] [expr {$top - 0.1}]]
+        rect mcon [expr {min($x1, $x2) + 0.1}] [expr {$bottom + 0.1}] [expr {max($x1, $x2) - 0.1}] [expr {$top - 0.1}]
         rect metal1 [expr {min($x1, $x2) + 0.04}] [expr {$bottom + 0.04}] [expr {max($x1, $x2) - 0.04}] [expr {$top - 0.04}]
         lappend centres [expr {($x1 + $x2) / 2.0}]
     }
@@ -462,6 +452,5 @@ port vdd metal1 16.0 $vdd_rail
 port vss metal1 16.0 5.615
 port ib_nc metal1 16.0 $ib_nc_y
 
-paint_cuts
 gds write $output
 quit -noprompt
