@@ -75,3 +75,12 @@ last two rows. The table keeps the case, its severity, the fix and the bench or 
      - The start-up bench judges settling against the live operating point, requires the final output common
        mode to match it, and requires a photocurrent pulse after settling to give the live pulse response.
      - ``startup`` bench
+   * - Coupling from ``out`` to ``inr``, or from ``outr`` to ``in``, acts in differential mode as about four
+       times its capacitance of extra negative capacitance. With the MIM capacitance high only about 23 fF of
+       the NC cell's margin is spare, so some 5 fF of such coupling in an interdigitated row would use it up,
+       and the core's bandwidth row would not see it.
+     - serious
+     - The ABBA columns of the drawn core are mirrored so that each input runs only beside its own side's
+       output, the inputs run between grounded shields, and ``make layout`` prints the extracted C(out, inr)
+       and C(outr, in).
+     - ``tia_stability``, ``ringdown`` and ``peaking`` with the extracted core

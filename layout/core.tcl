@@ -1,11 +1,8 @@
 # Receiver core layout
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# Coordinates are in um. Every device comes from the kit's generators.
 
 set output build/layout/core.gds
 
-# paint a rectangle
+# paint a rectangle, corners in um
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
         [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
@@ -150,6 +147,8 @@ load core -silent
 select top cell
 edit
 
+puts "core: inverters"
+
 # inverters, main (A) and replica (B) in ABBA columns
 # Each column holds one half of an inverter, NMOS below PMOS. Mirrored columns keep
 # every input wire beside its own side's wires, so out never runs next to inr.
@@ -193,6 +192,8 @@ wire metal1 0.43 -22.0 $vdd_rail 63.0 $vdd_rail
 # output buses above the PMOS row
 wire metal3 0.4 6.8 57.0 25.2 57.0
 wire metal3 0.4 8.8 55.0 23.2 55.0
+
+puts "core: input channel and NC cell"
 
 # input channel over the NC pair row
 # in and inr run as equal, mirrored buses, each between grounded metal3 shields.
@@ -360,6 +361,8 @@ via 3 4 20.0 $inr_y
 wire metal4 0.48 27.095 -5.0 27.095 5.615
 via 1 4 27.095 5.615
 
+puts "core: NC current sources and bias"
+
 # NC current sources, folded resistors and the PMOS reference diode beside the PMOS row
 # Msa and Msb mirror each other about the centre, as do their drops into the channel.
 set source_y 50.5
@@ -399,6 +402,8 @@ wire metal2 0.5 31.0 20.0 32.6 20.0
 via 2 4 32.6 20.0
 wire metal4 0.4 32.6 20.0 32.6 $pbias_y
 wire metal4 0.4 -8.0 $pbias_y 52.0 $pbias_y
+
+puts "core: feedback resistors"
 
 # feedback resistors, two halves each, interleaved ABBA with a dummy at each end
 set rf_low 0
@@ -452,5 +457,6 @@ port vdd metal1 16.0 $vdd_rail
 port vss metal1 16.0 5.615
 port ib_nc metal1 16.0 $ib_nc_y
 
+puts "core: writing $output"
 gds write $output
 quit -noprompt

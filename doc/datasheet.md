@@ -4,7 +4,7 @@ welkin-rx converts the photocurrent of an 850 nm avalanche photodiode into a dif
 amplifier at 500 Mb/s. The limits and the figures of every row are in the results table of the README. This page
 adds the curves and the conditions behind them. Every curve is from the schematic, made by
 `python3 scripts/plot_datasheet.py` from the waveforms that `signoff run signoff/welkin_rx.toml` left on the
-sources of commit ca24446. No layout is drawn or extracted yet.
+sources of commit ca24446, before the core was drawn.
 
 ## Operating conditions
 

@@ -11,6 +11,13 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | The NC tails were in triode at slow_cold, carrying 24 uA instead of 30 uA and leaving 4 uA of net current in each input | The 8 um pair ran in strong inversion, so its sources sat at 0.11 to 0.15 V | The pair was widened to 24 um (weak inversion), the tail units to 16/1, and the tail degeneration cut to about 70 mV |
 | The NC current sources were noisier than 4kT/R predicts | The gate capacitance of long, wide source devices bypasses their degeneration resistors above a few tens of MHz | The PMOS units were shrunk to 4/1 and the current cut from 30 to 20 uA a side, which took the core noise from 73 to 58 nA at tt |
 | Peaking of 1.1 to 1.6 dB at slow_cold with Cc at 100 fF | Higher inverter gain and pair gm at -40 C, with the MIM capacitance high | Cc was cut to about 70 fF, which gives 0.67 dB on the core alone |
+| PMOS inverter units failed met1.6 in Magic's DRC of the drawn core | The generator leaves a 0.07 um² metal1 pad on every gate contact that nothing joins | Both rows of gate pads are strapped |
+| Gate via pads sat 0.135 um from the NMOS vss rail (met1.2), and channel via pads 0.25 um from the shields (met3.2), in Magic's DRC of the drawn core | The via pads are wider than the wires they land on | The rail is moved to the outer edge of the ring strap and the channel pitch is set from the pad sizes |
+| The two halves of the main Rf were left unjoined (LVS, `signoff extract signoff/core.toml core`) | Via cuts centred 2.5 nm off the grid were left out of the GDS | Every via is centred on a 10 nm grid |
+| The folded 0p69 resistor broke up into slivers that failed poly.9 in Magic's DRC | Its turned placement sat off the 5 nm grid | Segment lengths and placements of folded resistors are rounded to 10 nm |
+| Rsa and Rsb extracted at 93.85 um against 96.23 um (LVS) | Magic extracts a four-segment 1p41 fold 1.59 um shorter than its four segments | The segment length is set from that difference, which gives 96.25 um |
+| fb and fbr had no label on a drawn shape of the top cell (LVS) | Their labels lay on the resistors' own pads, which belong to the generated cells | Each port label gets its own pad in the top cell |
+| The ac bench stopped with "no such device" at tt once the receiver took the extracted core | The extracted netlist renumbers the core's devices, which the headroom list named | The headroom list keeps the return and the blocks after the core |
 
 ## Offset-cancellation loop and trim DAC
 
