@@ -31,10 +31,9 @@ foreach mean 0 50e-6
 + xdut.xcore.xnc.xmsb.msky130_fd_pr__pfet_01v8_lvt xdut.xoc.xnret.msky130_fd_pr__nfet_01v8_lvt
 + xdut.xoc.xnretr.msky130_fd_pr__nfet_01v8_lvt xdut.xoc.xpret.msky130_fd_pr__pfet_01v8_lvt
 + xdut.xoc.xpretr.msky130_fd_pr__pfet_01v8_lvt xdut.xpa.xpairp.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xpa.xpairn.msky130_fd_pr__nfet_01v8_lvt xdut.xpa.xtailp.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xpa.xtailn.msky130_fd_pr__nfet_01v8_lvt xload.xpairp.msky130_fd_pr__nfet_01v8_lvt
-+ xload.xpairn.msky130_fd_pr__nfet_01v8_lvt xload.xtailp.msky130_fd_pr__nfet_01v8_lvt
-+ xload.xtailn.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xpa.xpairn.msky130_fd_pr__nfet_01v8_lvt xdut.xpa.xtail.msky130_fd_pr__nfet_01v8_lvt
++ xload.xpairp.msky130_fd_pr__nfet_01v8_lvt xload.xpairn.msky130_fd_pr__nfet_01v8_lvt
++ xload.xtail.msky130_fd_pr__nfet_01v8_lvt
     let margin = abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat])
     if margin < $worst
       set worst = "$&margin"

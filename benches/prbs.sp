@@ -19,6 +19,13 @@ meas tran supply avg vdd#branch from=256n to=510n
 let power_mw = -supply*v(vdd)[0]*1e3
 echo "power_mw = $&power_mw"
 
+* output common mode over the second period
+let common = (v(outp) + v(outn))/2
+meas tran common_max max common from=256n to=510n
+meas tran common_min min common from=256n to=510n
+let cm_pp_mv = (common_max - common_min)*1e3
+echo "cm_pp_mv = $&cm_pp_mv"
+
 * hand the difference to the eye script
 let vdiff = v(outp)-v(outn)
 set wr_singlescale

@@ -2,78 +2,51 @@
 
 .subckt postamp inp inn outp outn vdd vss ib_pa
 
-* loads
-* Size the load so that half the tail drops the supply to the input level.
-xloadp vdd outp vss sky130_fd_pr__res_high_po w=1 l=4.37
-xloadn vdd outn vss sky130_fd_pr__res_high_po w=1 l=4.37
+* input level shift, one network per input
+* Each gate sits a fifth of the way from its input to vdd, about 0.17 V up at slow_cold, which gives the shared
+* tail its headroom there. The bypass capacitor keeps the divider flat against the pair's gate and Miller load.
+xshifttopp vdd gp vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xshiftbotp inp gp vss sky130_fd_pr__res_high_po w=0.35 l=9.1
+xshiftcapp inp gp sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
+xshifttopn vdd gn vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xshiftbotn inn gn vss sky130_fd_pr__res_high_po w=0.35 l=9.1
+xshiftcapn inn gn sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
 
 * input pair, inp drives outn
-* Keep the gate near 38 fF and the width high, because the tails only get what the pair's Vgs leaves below the input level.
-xpairp outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=8 ad=8.1 as=10.1 pd=61 ps=66
-xpairn outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=8 ad=8.1 as=10.1 pd=61 ps=66
+xpairp outn gp common vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.1 as=5.1 pd=31 ps=34
+xpairn outp gn common vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.1 as=5.1 pd=31 ps=34
 
-* degeneration and differential shunt
-* The shunt carries no common-mode current, so it sets the gain without moving the output level.
-xdegen sp sn vss sky130_fd_pr__res_high_po w=2 l=2.46
-xshunt outp outn vss sky130_fd_pr__res_high_po w=1 l=11.9
+* shared tail, about ten times the reference
+* One tail for both sides, so the common source follows the higher gate and the replica side holds it up on every
+* run of ones, when inn falls.
+xtail common tailgate vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=110 ps=110
 
-* split tails
-* Use a short, wide tail for the lowest Vdsat. At slow_cold it sits near 85 mV.
-xtailp sp tail vss vss sky130_fd_pr__nfet_01v8_lvt w=480 l=0.25 nf=48 ad=70 as=87 pd=510 ps=525
-xtailn sn tail vss vss sky130_fd_pr__nfet_01v8_lvt w=480 l=0.25 nf=48 ad=70 as=87 pd=510 ps=525
+* tail reference
+* About 43 of the 53 uA come through the resistor from vdd, so the tail current rises with vdd and falls as the
+* resistors rise. The output level then follows the TIA's trip point over the corners.
+xdiode ib_pa ib_pa vss vss sky130_fd_pr__nfet_01v8_lvt w=9.2 l=0.5 nf=1 ad=2.67 as=2.67 pd=19 ps=19
+xtrack vdd ib_pa vss sky130_fd_pr__res_high_po w=0.35 l=26
 
-* tail floor
-* A fixed share of the tail that the bias loop cannot turn off. Without it a large input left both outputs at vdd, which
-* gave the offset loop a second, dead equilibrium at large trim codes.
-xfloorp1 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorp2 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorp3 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorp4 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorp5 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorp6 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorp7 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorp8 sp ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorn1 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorn2 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorn3 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorn4 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorn5 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorn6 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorn7 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xfloorn8 sn ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* tail gate filter
+* The tail's Cgd would otherwise couple the common source's data-rate swing into the mirror.
+xbiasres ib_pa tailgate vss sky130_fd_pr__res_high_po w=0.35 l=49
+xbiascap tailgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* loads
+* Each output sits on a divider with an open-circuit level of 0.57 vdd, which half the tail current pulls down by
+* about 0.15 V to the TIA output level.
+xupp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=8.0
+xdownp outp vss vss sky130_fd_pr__res_high_po w=2.85 l=10.9
+xupn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=8.0
+xdownn outn vss vss sky130_fd_pr__res_high_po w=2.85 l=10.9
 
 * wire estimate
 Cwirep outp vss 20f
 * wire estimate
 Cwiren outn vss 20f
-
-* input common-mode sense
-xsensep inp vcm vss sky130_fd_pr__res_high_po w=0.35 l=49
-xsensen inn vcm vss sky130_fd_pr__res_high_po w=0.35 l=49
-
-* replica half circuit at one eighth
-* Build the replica load from eight load units in series so that it tracks the loads.
-xrep1 vdd rep1 vss sky130_fd_pr__res_high_po w=1 l=4.37
-xrep2 rep1 rep2 vss sky130_fd_pr__res_high_po w=1 l=4.37
-xrep3 rep2 rep3 vss sky130_fd_pr__res_high_po w=1 l=4.37
-xrep4 rep3 rep4 vss sky130_fd_pr__res_high_po w=1 l=4.37
-xrep5 rep4 rep5 vss sky130_fd_pr__res_high_po w=1 l=4.37
-xrep6 rep5 rep6 vss sky130_fd_pr__res_high_po w=1 l=4.37
-xrep7 rep6 rep7 vss sky130_fd_pr__res_high_po w=1 l=4.37
-xrep8 rep7 drep vss sky130_fd_pr__res_high_po w=1 l=4.37
-xrepin drep vcm srep vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=1 ad=1.0 as=1.3 pd=7.6 ps=8.3
-xreptail srep tail vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=6 ad=8.7 as=10.9 pd=64 ps=66
-xrepfloor srep ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-
-* error amplifier, drep on the noninverting side
-* Keep the amplifier at 10 uA, because at 20 uA its gm made the loop ring.
-xerrp mirror drep common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xerrn tail vcm common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xloada mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xloadb tail mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-
-* bias mirror, 10 uA into the error amplifier
-xdiode ib_pa ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xsink common ib_pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* wire estimate
+Cwiregp gp vss 5f
+* wire estimate
+Cwiregn gn vss 5f
 
 .ends postamp

@@ -33,8 +33,6 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | The output level rang at about 150 MHz after a common-mode step | The tail error amplifier had too much gm and its gate loaded the replica drain | 10 uA and 4/1 inputs in the error amplifier |
 | At slow_cold the trim search found a reach under 2 mV on 8 of 10 mismatch samples (`trim` bench) | With its bias loop at zero current, a large input left both outputs at vdd. The offset loop then had a second DC equilibrium (filt at vdd, `in` pulled to 0.72 V, no differential output), and the operating point at code -31 found it. A transient from code 0 to -31 settled at the live null (-36 mV), so the live state existed | A fixed tail floor of eight mirrored ib_pa units per side, and one in the replica, which the bias loop cannot turn off. A large input now always gives a differential output of the right sign |
 | A second cut with a shared tail and common-mode feedback to an inverter-replica level failed to converge | Its operating point fell back to a transient at most trim codes in ngspice's compatibility mode, and with a larger gmin it found false states | Not adopted. The first cut with the tail floor is used |
-
-The first cut still has a common-mode gain near -2 for the single-ended drive that the TIA gives it (inp flat, inn
-moving), because its split tails sit near triode. The output common mode then moves by about twice half the data
-swing. No row judges this, and the eye is taken on the differential output, but it is the first thing to improve
-in the post-amplifier.
+| The output common mode followed the data, 0.15 to 1.35 V at slow_cold over the second PRBS period (prbs, every corner) | Only `inn` carries signal. The split tails sat near 85 mV of Vds, so the `inn` side's tail left saturation on every run of ones, and the bias loop sensed the average of both inputs | A shared tail, fed from a fixed reference, under a pair whose gates are lifted by a compensated divider to vdd. The common source follows the higher gate, so the replica side holds the tail in saturation |
+| With divider loads and a tail mirrored from ib_pa alone, the output level missed the TIA output level by -56 mV at slow_cold and +31 mV at fast_hot (scratch PRBS deck) | Half the tail current times the divider resistance moved with the resistor corner, and the divider's own level moved with vdd faster than the TIA's trip point does | A resistor from vdd into the tail reference carries most of its current, so the tail current rises with vdd and falls as the resistors rise. The error became -7 to +12 mV |
+| Receiver bandwidth fell from 498 to 311 MHz at tt (ac, tt) with a 160 fF bypass across the level shift | The pair's gate load, Miller effect included, was near 100 fF, not the 40 fF assumed, so the divider drooped 2.3 dB above 30 MHz | Pair width halved to 28 um and the bypass raised to about 220 fF, which keeps the post-amplifier flat to 0.1 dB up to 600 MHz |
