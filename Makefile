@@ -5,8 +5,10 @@ CORNER ?= tt
 TEMP ?= 27
 SEED ?= 1
 VDD ?= 1.8
+RES ?=
+CAP ?=
 
-.PHONY: sim trim test check pending layout model-check prbs
+.PHONY: sim trim test check pending layout model-check prbs crossings
 
 # whole receiver on PRBS7 at one corner
 sim:
@@ -14,7 +16,7 @@ sim:
 
 # production trim search on one mismatch sample
 trim:
-	CORNER=$(CORNER) TEMP=$(TEMP) SEED=$(SEED) VDD=$(VDD) tclsh trim/trim.tcl
+	CORNER=$(CORNER) TEMP=$(TEMP) SEED=$(SEED) VDD=$(VDD) RES=$(RES) CAP=$(CAP) tclsh trim/trim.tcl
 
 test:
 	tclsh tests/run.tcl
@@ -37,3 +39,7 @@ layout model-check:
 # regenerate the PRBS7 photocurrent source
 prbs:
 	tclsh scripts/prbs7_pwl.tcl benches/prbs7.inc
+
+# each block's benches at the corner crossings, written to doc/crossings.md
+crossings:
+	tclsh scripts/crossings.tcl doc/crossings.md
