@@ -10,6 +10,12 @@
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd) vdd#branch
++ @m.xdut.xpa.xpairp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpa.xpairp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xpa.xpairn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpa.xpairn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xpa.xtail.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpa.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xload.xpairp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xload.xpairp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xload.xpairn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xload.xpairn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xload.xtail.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xload.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * run from the settled loop at the mean
 tran 5p 520n 0 20p
@@ -25,6 +31,20 @@ meas tran common_max max common from=256n to=510n
 meas tran common_min min common from=256n to=510n
 let cm_pp_mv = (common_max - common_min)*1e3
 echo "cm_pp_mv = $&cm_pp_mv"
+
+* smallest Vds - Vdsat of the post-amplifier pair and tail, and of its copy, over the second period
+set worst = 10
+foreach device xdut.xpa.xpairp xdut.xpa.xpairn xdut.xpa.xtail xload.xpairp xload.xpairn xload.xtail
+  let margin = @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  meas tran lowest min margin from=256n to=510n
+  if lowest < $worst
+    set worst = "$&lowest"
+    set tightest = $device
+  end
+end
+let saturation_mv = $worst*1e3
+echo "saturation_mv = $&saturation_mv"
+echo "prbs: tightest device $tightest"
 
 * hand the difference to the eye script
 let vdiff = v(outp)-v(outn)

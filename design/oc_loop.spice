@@ -18,29 +18,33 @@ xrppb vdd ppb_s vss sky130_fd_pr__res_high_po w=1.41 l=150.65
 xptb tbias tbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
 
 * input resistors
-xrinp sp gp vss sky130_fd_pr__res_high_po w=0.35 l=49
-xrinn sn gn vss sky130_fd_pr__res_high_po w=0.35 l=49
+* About 33k each. With the larger pair's gates they put the sense pole near 2 MHz, far enough above the
+* loop's crossover to keep the lift of the response near 1 MHz under 1.4 dB.
+xrinp sp gp vss sky130_fd_pr__res_high_po w=0.35 l=32.15
+xrinn sn gn vss sky130_fd_pr__res_high_po w=0.35 l=32.15
 
 * sense OTA
 * The pair sits in its own n-well tied to the tail, which keeps the tail out of triode at slow_cold.
+* The pair's 440 um2 of gate each holds its offset near 0.5 mV, which the trim reach is sized for.
 xptail tail tbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 ad=6.96 as=6.96 pd=49.7 ps=49.7
-xpin1 dpos gp tail tail sky130_fd_pr__pfet_01v8_lvt w=22 l=10 nf=2 ad=6.38 as=6.38 pd=45.2 ps=45.2
-xpin2 filt gn tail tail sky130_fd_pr__pfet_01v8_lvt w=22 l=10 nf=2 ad=6.38 as=6.38 pd=45.2 ps=45.2
+xpin1 dpos gp tail tail sky130_fd_pr__pfet_01v8_lvt w=44 l=10 nf=4 ad=12.76 as=12.76 pd=90.4 ps=90.4
+xpin2 filt gn tail tail sky130_fd_pr__pfet_01v8_lvt w=44 l=10 nf=4 ad=12.76 as=12.76 pd=90.4 ps=90.4
 * The 200k resistors cut the mirror's flicker and channel noise, which would otherwise dominate the loop noise.
 xnld1 dpos dpos nld1_s vss sky130_fd_pr__nfet_01v8 w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnld2 filt dpos nld2_s vss sky130_fd_pr__nfet_01v8 w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrnld1 nld1_s vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrnld2 nld2_s vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
-* filter capacitor, about 10 pF in six units
+* filter capacitor, about 11.7 pF in seven units
 * The cap is larger than the usual 7 pF because the degenerated return gives G_ret near 80 uS,
-* and gm G_ret / (2 pi C) must stay near 11 S/s for the loop's low-frequency noise.
+* and gm G_ret / (2 pi C) must stay near 11 S/s for the loop's low-frequency noise and its lift near 1 MHz.
 xcf1 filt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 xcf2 filt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 xcf3 filt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 xcf4 filt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 xcf5 filt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 xcf6 filt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcf7 filt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 
 * controlled sink
 * L is only 0.5 um so that Cgs does not bypass the 6.9k degeneration below 250 MHz.
