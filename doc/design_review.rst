@@ -75,6 +75,78 @@ last two rows. The table keeps the case, its severity, the fix and the bench or 
      - The start-up bench judges settling against the live operating point, requires the final output common
        mode to match it, and requires a photocurrent pulse after settling to give the live pulse response.
      - ``startup`` bench
+
+Review of the first receiver
+----------------------------
+
+The first receiver (commit a68f362, schematic) was read again as netlists and waveforms, and each case below was
+measured there with the sign-off's own decks and start-up settings. The last two rows come from a separate reading
+of the rebuilt post-amplifier, made from its netlist and the kit's model cards before it was merged. No limit was
+changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The post-amplifier's output common mode followed the data, from 0.36 to 1.27 V at tt and 0.15 to 1.35 V
+       at slow_cold over the second PRBS period. Its tail-bias loop sensed the average of both inputs, of which
+       only ``inn`` moves, and its split tails sat near 85 mV of Vds at slow_cold.
+     - serious
+     - A shared tail from a fixed reference, under a pair whose gates are lifted by a compensated divider to
+       vdd. The common source follows the higher gate, so the replica side holds the tail up on every run of
+       ones. There is no bias loop, so no loop margin is owed.
+     - own rows ``output_common_mode`` (``prbs`` ``cm_pp_mv``, at most 100 mV) and ``postamp_saturation``
+       (``prbs`` ``saturation_mv``, above 0 over the pattern, the copy included)
+   * - An NMOS pair driven at its input level cannot keep its ``inn``-side tail saturated at slow_cold, because
+       that side's source follows ``inn`` down to 0.60 V, and a PMOS pair runs out of room on the zeros.
+     - serious
+     - The shared tail under lifted gates above. Its worst Vds minus Vdsat over the pattern is set by the replica
+       level, not by the bottom of the data swing.
+     - ``postamp_saturation`` at every corner and at the crossings
+   * - A bias reference filtered far below the data would delay start-up by about 8 us at slow_cold, and the
+       replica output is not static (41 mV peak-to-peak at tt from the NC cell).
+     - moderate
+     - The cut has no bias loop. Its tail reference takes most of its current through a resistor from vdd, so
+       the output level follows the TIA's trip point over the corners without sensing any signal node.
+     - ``startup`` and ``startup_live_level``
+   * - The trim was far coarser than the offset. The search chose only codes 0 and 1 on all 30 samples, because
+       one LSB moved the output by 0.94 to 1.43 mV against an untrimmed sigma of 0.66 to 0.69 mV.
+     - moderate
+     - The DAC's output mirrors divide by a further 7, so one LSB is near 1.5 nA into the loop filter and the
+       reach covers the mean plus four sigma at every corner and no more.
+     - own rows ``trim_resolution`` (``trim`` ``lsb_mv``, at most 0.25 mV) and ``trim_residual``, with
+       ``trim_covers_4_sigma``
+   * - At 0.25 mV or less per LSB the LSB current is near the leakage of minimum-length switches at 105 C, so
+       codes could lose monotonicity at fast_hot, and an offset reader at reltol 1e-4 resolves only about 85 uV.
+     - serious
+     - Every branch stays on and is steered, the output mirrors are long standard-threshold devices, and the
+       trim session runs at reltol 1e-6, about 1 uV on the output nodes.
+     - own row ``trim_residual`` (residual after trim at most one LSB) on ten samples at every corner
+   * - Runs by hand used another simulator. Without the kit's start-up settings the prbs deck gave 9.15 mW instead
+       of 8.84 mW at tt, and ``make trim`` at tt seed 3 read -1.742 mV untrimmed against the sign-off's
+       -0.319 mV.
+     - moderate
+     - Every ngspice run that the sign-off does not start reads ``ngspice/.spiceinit``, and ``make trim``
+       writes the sign-off's own model header. The design notes drawn from scratch decks were measured again.
+     - ``tests/session.test`` and ``tests/trim.test``, and the README's ``make trim`` against the sign-off's sample
+   * - Peaking was judged above 10 MHz only, while the offset loop lifts the response 0.9 to 1.3 dB near 1 MHz.
+     - minor
+     - Peaking over the whole sweep.
+     - ``ac`` ``peaking_db``
+   * - Noise was judged dark only, while at the 20 uA mean the controlled sink carries 30 uA into ``in``.
+     - minor
+     - Noise at both operating points.
+     - ``noise`` bench
+   * - Most res_high_po devices were at widths of 1 and 2 um, which the kit does not characterise and Magic's
+       generators do not draw.
+     - moderate
+     - Every resistor moved to a characterised width with its value kept, and the core's resistors name the
+       width-named devices that the layout draws.
+     - LVS of the drawn core
    * - Coupling from ``out`` to ``inr``, or from ``outr`` to ``in``, acts in differential mode as about four
        times its capacitance of extra negative capacitance. With the MIM capacitance high only about 23 fF of
        the NC cell's margin is spare, so some 5 fF of such coupling in an interdigitated row would use it up,
@@ -84,3 +156,17 @@ last two rows. The table keeps the case, its severity, the fix and the bench or 
        output, the inputs run between grounded shields, and ``make layout`` prints the extracted C(out, inr)
        and C(outr, in).
      - ``tia_stability``, ``ringdown`` and ``peaking`` with the extracted core
+   * - Once the post-amplifier was rebuilt, the untrimmed offset sigma read about 1.0 mV, so the rescaled trim's
+       reach at -40 C (about 4.5 mV) no longer covered the mean plus four sigma, and sigma over reach was 0.24
+       against 0.25. The cause is the sense OTA's pair, whose sigma is about 1.04 mV by the kit's cards, and not
+       the post-amplifier, whose offset the loop removes.
+     - serious
+     - The sense pair's gate area was doubled, with the input resistors and the filter capacitor resized to keep
+       the loop's lift near 1 MHz low.
+     - ``trim_covers_4_sigma``, ``trim_resolution``, ``peaking`` and ``oc_stability`` at every corner
+   * - No row held the post-amplifier's output common mode or the saturation of its pair and tail over the
+       pattern, so a return of the first failure would pass every binding row.
+     - moderate
+     - The PRBS bench prints the smallest Vds minus Vdsat of the pair and tail, and of the copy, over the second
+       period, and two own rows judge it and the common mode.
+     - ``output_common_mode`` and ``postamp_saturation``

@@ -33,13 +33,17 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | A stack of seven units as the extra divider gave a ratio of 6.2 at code 1 and 7.3 at code 31, so the first steps were 1.3 times the average (scratch DAC deck, tt) | The stack and a single diode do not track between weak and moderate inversion | Seven parallel diode units and one output unit |
 | Cutting the bit units to 14 nA instead gave a first step of 3.1 nA against 2.0 nA on average at fast_hot (scratch DAC deck) | At 1.8 nA a unit the lvt PMOS diode of the source path sat at 45 mV of Vsg, out of saturation | The bits stay at 100 nA, and the last PMOS mirror of the source path is standard-threshold |
 | With reltol 1e-7 in the trim session, 6 of 10 samples fell back to a transient operating point (`trim` bench, slow_cold) | The tolerance is too tight for the -40 C operating point | reltol 1e-6 and vntol 10 nV, about 1 uV on the output nodes |
+| The untrimmed offset sigma read 1.02 mV on 30 tt samples (`trim` bench) once the post-amplifier was rebuilt, against 0.70 mV before | The sense pair (22/10 um) alone has about 1.04 mV of offset sigma by the kit's mismatch cards, so the earlier 0.69 mV was a low draw. The copy of the post-amplifier on the bench is expanded first, so its new device count drew other samples for every later device. A scratch run with the old copy and the new post-amplifier read 0.69 mV again | The pair was doubled to 44/10 um, for 0.62 to 0.64 mV over ten samples at the three corners |
+| A pair of 44/20 um raised the peaking over the whole sweep to 2.4 to 3.0 dB (`ac`, slow_cold) | Its gate capacitance with the 50 kOhm input resistors put the sense pole near 1.5 MHz, close to the loop crossover, so the response rose near 1 MHz | A pair of 44/10 um, 33 kOhm input resistors and 11.7 pF in the filter, which leaves 0.92 to 1.35 dB |
+| With 12.5 kOhm input resistors the midband fell by 0.84 dB and the peaking was still 2.15 dB at tt (`ac`) | The sense gates then load the post-amplifier output inside the band | Not adopted |
+| The loop filter (70 by 70 um) and the fixed sink's gate capacitor (32 by 32 um) were single MIM devices | The kit's MIM units are characterised up to 30 by 30 um | Units of 28.58 um and 22.63 um with the same total area |
 | A 5 uA standing current could not absorb the input current error of either sign | The loop adds current to `in` only by turning its sink down, so an error larger than the standing current opens the loop | 10 uA standing current, and the trim bench refuses a part whose controlled sink carries less than a quarter of the fixed sink's current |
 
 ## Post-amplifier
 
 | Failure | Cause | Fix |
 | --- | --- | --- |
-| Every deck stopped with "Dsub is negative" | nfet_01v8 at W 4, L 1, nf 2 lands in a model bin with a negative Dsub | Repeated single-finger instances |
+| Every deck stopped with "Dsub is negative" (a scratch deck without the kit's start-up lines) | Without `ngbehavior=hsa` an nfet_01v8 at W 4, L 1, nf 2 lands in a model bin with a negative Dsub. With the sign-off's start-up lines and typical models it runs and carries 0.96 to 0.98 times the current of the single finger (Vgs of 0.4 to 1.2 V) | Repeated single-finger instances were used. The current cut has no such device |
 | Gain of 3.7 and 0.82 GHz at slow_cold with 1.5 kOhm of degeneration | The tails were in triode and their output resistance of about 1.5 kOhm shunted the degeneration | Shorter, wider tails, 600 Ohm of degeneration and a differential shunt resistor between the outputs |
 | The output level rang at about 150 MHz after a common-mode step | The tail error amplifier had too much gm and its gate loaded the replica drain | 10 uA and 4/1 inputs in the error amplifier |
 | At slow_cold the trim search found a reach under 2 mV on 8 of 10 mismatch samples (`trim` bench) | With its bias loop at zero current, a large input left both outputs at vdd. The offset loop then had a second DC equilibrium (filt at vdd, `in` pulled to 0.72 V, no differential output), and the operating point at code -31 found it. A transient from code 0 to -31 settled at the live null (-36 mV), so the live state existed | A fixed tail floor of eight mirrored ib_pa units per side, and one in the replica, which the bias loop cannot turn off. A large input now always gives a differential output of the right sign |
