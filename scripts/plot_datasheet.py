@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the last sign-off run."""
+"""Generates the datasheet plots in doc/img from the waveforms of the last sign-off run."""
 import pathlib
 import sys
 
@@ -35,7 +35,7 @@ def transimpedance():
     axes.set_ylim(50, 95)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
-    axes.set_title("Differential transimpedance, dark, schematic")
+    axes.set_title("Differential transimpedance, dark, extracted core")
     figure.tight_layout()
     figure.savefig(OUT / "transimpedance.png")
 
@@ -59,7 +59,7 @@ def eye(corner):
     axes.set_xlabel("time in two UI (s)")
     axes.set_ylabel("outp - outn (mV)")
     axes.grid(True, alpha=0.3)
-    axes.set_title(f"PRBS7 eye at 500 Mb/s, {corner}, schematic")
+    axes.set_title(f"PRBS7 eye at 500 Mb/s, {corner}, extracted core")
     figure.tight_layout()
     figure.savefig(OUT / f"eye_{corner}.png")
 
@@ -68,6 +68,6 @@ if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     print("plot: transimpedance")
     transimpedance()
-    for corner in ("tt", "slow_cold"):
+    for corner in CORNERS:
         print(f"plot: eye at {corner}")
         eye(corner)

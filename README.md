@@ -6,7 +6,9 @@ signal to the chip's limiting amplifier. A shunt-feedback lvt inverter TIA is ma
 a 200 fF dummy at its input, and a cross-coupled negative-capacitance cell between the two inputs cancels part of
 their differential capacitance. A slow offset-cancellation loop senses the post-amplifier output and returns
 current to the TIA inputs, which removes the mean photocurrent and nulls the offset. A sign-magnitude current DAC
-sums into the loop filter, so a trim code moves the loop's null.
+sums into the loop filter, so a trim code moves the loop's null. The post-amplifier lifts both of its inputs by a compensated
+divider to vdd and steers one shared tail, so its output common mode holds at the data rate near the TIA output
+level.
 
 ```
             ib_nc                                   ib_pa
@@ -33,39 +35,47 @@ Light drives current into `in`, so the main TIA output falls and `outp` rises ab
 ## Results
 
 The figures below come from the extracted layout of the core and the schematic of every other block (transistors
-with estimated wire loads). They were made by `signoff run signoff/welkin_rx.toml --only spec` on the sources of
-commit 52d8624. Every row passed except the model's agreement, which is pending, so the spec check was OPEN. Where
-a bench prints a figure at two operating points (dark and a 20 uA mean), the worse one is given. Offset figures
-are over ten fixed-seed mismatch samples a corner.
+with estimated wire loads). They were made by `make check` on the sources of commit 6abd20b, whose receiver
+verdict was SIGNOFF OPEN (only the model's agreement failed, and it is pending) and whose core verdict was SIGNOFF
+PASS. `signoff` labels the receiver's rows "on the schematic" because three of its four blocks are schematics, but
+the core in those runs is Magic's extraction. Where a bench prints a figure at two operating points (dark and a
+20 uA mean), the worse one is given. Offset figures are over ten fixed-seed mismatch samples a corner.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
-| Differential transimpedance at 10 MHz | at least 68 dBOhm | 85.3 | 87.6 | 82.9 |
-| -3 dB bandwidth | at least 250 MHz | 462 | 577 | 368 |
-| Peaking over the whole sweep | at most 2 dB | 1.25 | 1.28 | 1.14 |
-| Offset-cancellation high-pass corner | at most 1000 kHz | 216 | 266 | 175 |
-| Input noise, 1 kHz to 250 MHz | at most 250 nA (150 nA stretch) | 74.9 | 62.3 | 88.8 |
+| Differential transimpedance at 10 MHz | at least 68 dBOhm | 84.6 | 86.8 | 81.5 |
+| -3 dB bandwidth | at least 250 MHz | 460 | 576 | 362 |
+| Peaking over the whole sweep | at most 2 dB | 1.31 | 1.35 | 1.16 |
+| Offset-cancellation high-pass corner | at most 1000 kHz | 201 | 245 | 155 |
+| Input noise, 1 kHz to 250 MHz | at most 250 nA (150 nA stretch) | 74.4 | 61.7 | 89.2 |
 | Bit errors, PRBS7 at 500 Mb/s | 0 | 0 | 0 | 0 |
-| Eye height | at least 50 mV | 533 | 455 | 490 |
-| Eye width | at least 0.6 UI | 0.985 | 0.970 | 0.980 |
-| Supply power | at most 20 mW at tt | 8.84 | | |
-| Offset after trim, worst sample | within 3 mV | 0.65 | -0.53 | -0.74 |
-| Untrimmed offset sigma over trim reach | at most 0.25 | 0.023 | 0.026 | 0.020 |
-| Offset sigma before and after trim | reported | 0.88, 0.39 mV | 0.89, 0.35 mV | 0.87, 0.52 mV |
-| TIA loop phase margin | at least 45 deg | 74.9 | 63.9 | 81.9 |
-| Offset loop phase margin | at least 45 deg | 78.2 | 77.0 | 79.9 |
-| Residue 10 to 20 ns after a 1 ns pulse | at most 5 % | 0.044 | 0.032 | 0.065 |
-| Settling after the supply ramp | at most 20 us | 6.91 | 6.53 | 7.30 |
-| Controlled over fixed return sink current after trim (own row) | at least 0.25 | 0.918 | 0.932 | 0.906 |
-| Output common mode after start-up against the live state (own row) | at most 20 mV | 0.0003 | 0.0002 | 0.0000 |
-| Pulse response after start-up over the live one (own row) | 0.8 to 1.25 | 1.004 | 1.002 | 1.005 |
-| Null shift of one trim LSB, worst sample (own row) | at most 0.25 mV | 0.182 | 0.156 | 0.207 |
-| Offset after trim in trim LSB, worst sample (own row) | within 1 | -0.46 | -0.60 | 0.47 |
+| Eye height | at least 50 mV | 528 | 551 | 424 |
+| Eye width | at least 0.6 UI | 0.985 | 0.985 | 0.985 |
+| Supply power | at most 20 mW at tt | 10.1 | | |
+| Offset after trim, worst sample | within 3 mV | -0.087 | -0.066 | 0.084 |
+| Untrimmed offset sigma over trim reach | at most 0.25 | 0.142 | 0.173 | 0.123 |
+| Offset sigma before and after trim | reported | 0.63, 0.060 mV | 0.64, 0.043 mV | 0.62, 0.043 mV |
+| TIA loop phase margin | at least 45 deg | 76.3 | 66.6 | 82.9 |
+| Offset loop phase margin | at least 45 deg | 78.1 | 76.8 | 80.1 |
+| Residue 10 to 20 ns after a 1 ns pulse | at most 5 % | 0.049 | 0.022 | 0.063 |
+| Settling after the supply ramp | at most 20 us | 8.03 | 8.97 | 8.41 |
+| Controlled over fixed return sink current after trim (own row) | at least 0.25 | 0.957 | 0.961 | 0.948 |
+| Output common mode after start-up against the live state (own row) | at most 20 mV | 0.0004 | 0.0001 | 0.0002 |
+| Pulse response after start-up over the live one (own row) | 0.8 to 1.25 | 1.004 | 1.003 | 1.005 |
+| Null shift of one trim LSB, worst sample (own row) | at most 0.25 mV | 0.154 | 0.136 | 0.171 |
+| Offset after trim in trim LSB, worst sample (own row) | within 1 | -0.65 | -0.54 | 0.56 |
+| Output common mode peak-to-peak over the PRBS (own row) | at most 100 mV | 14.6 | 21.6 | 10.6 |
+| Post-amplifier pair and tail Vds - Vdsat over the PRBS, smallest (own row) | above 0 mV | 136 | 117 | 83 |
+| Core bandwidth, core alone, extracted (core configuration) | at least 250 MHz | 498 | 618 | 398 |
 | Model bandwidth against transistors | at most 10 % | not built | | |
 | Model sensitivity at a BER of 1e-12 (stretch) | at most 3 uA OMA | not built | | |
 
 The corners are tt (27 C, 1.8 V), slow_cold (ss, 1.71 V, -40 C, resistors and MIM capacitors high) and fast_hot
 (ff, 1.89 V, 105 C, resistors and MIM capacitors low). The curves are in the [datasheet](doc/datasheet.md).
+`make crossings` runs every receiver bench and the core's bench once more at four crossings of those ranges (slow
+and cold with low passives, fast and hot at 1.71 V, fast and cold with high passives, slow and hot with low
+passives) and writes [doc/crossings.md](doc/crossings.md), failures included. It takes about two minutes on eight
+cores and is not part of CI.
 
 ## Using it
 
@@ -87,16 +97,20 @@ neither). ngspice is started with the kit's start-up lines from `ngspice/.spicei
 circuit. The search then tightens its own session to reltol 1e-6, about 1 uV on the output nodes, which is far
 below one trim LSB. `make test` runs the tests alone and ends with a line `N passed, N failed`.
 
-A run by hand gives the same figures as the sign-off's sample of the same seed. On the current sources:
+A run by hand gives the same figures as the sign-off's sample of the same seed on the same netlist. `make trim`
+simulates the schematic of every block, while `signoff run` simulates the extracted core, whose devices are one a
+finger. The seed then draws its mismatch onto other devices, so the hand run matches the sign-off's schematic run
+(`signoff sim signoff/welkin_rx.toml trim --corner tt --schematic --samples 3`) exactly, and the sign-off's
+extracted sample 3 only in kind. On the sources of commit 6abd20b:
 
-| Figure | `make trim CORNER=tt TEMP=27 SEED=3` | `signoff run`, tt sample 3 |
-| --- | --- | --- |
-| `untrimmed_mv` | -0.3272 | -0.3272 |
-| `code` | 2 | 2 |
-| `offset_mv` | 0.0055 | 0.0055 |
-| `reach_mv` | 4.9581 | 4.9581 |
-| `lsb_mv` | 0.15994 | 0.15994 |
-| `residual_lsb` | 0.0343 | 0.0343 |
+| Figure | `make trim CORNER=tt TEMP=27 SEED=3` | `signoff sim --schematic`, tt sample 3 | `signoff run` (extracted core), tt sample 3 |
+| --- | --- | --- | --- |
+| `untrimmed_mv` | -1.1848 | -1.1848 | -0.5627 |
+| `code` | 7 | 7 | 3 |
+| `offset_mv` | 0.0763 | 0.0763 | -0.0368 |
+| `reach_mv` | 4.7615 | 4.7615 | 4.5549 |
+| `lsb_mv` | 0.15360 | 0.15360 | 0.14693 |
+| `residual_lsb` | 0.4967 | 0.4967 | -0.2503 |
 
 The project needs `signoff`, the sign-off command of this machine image. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff/pending` lists every
@@ -109,7 +123,7 @@ ngspice 45, Tcl 8.6 with tcltest, and the SKY130 kit under `$PDK_ROOT` are neede
 | --- | --- |
 | vdd, vss | 1.71 to 1.89 V supply and ground |
 | in | photodiode input, current into the pin |
-| outp, outn | differential output |
+| outp, outn | differential output, common mode within 100 mV of the TIA output level |
 | trim_s, trim_m4 ... trim_m0 | trim sign and magnitude (m4 is the MSB), CMOS levels |
 | ib_nc, ib_pa, ib_oc | 10 uA bias references, current into the pin |
 | ib_dac | 1 uA bias reference, current into the pin |
@@ -137,11 +151,12 @@ about the centre. Every column is laid out so that `out` never runs beside `inr`
 coupling between them acts as extra negative capacitance in differential mode.
 
 `make layout` runs `signoff run signoff/core.toml` and then reads the extracted netlist. Its figures on the
-sources of commit 52d8624 were:
+sources of commit 6abd20b were as below. The core's bench loads `out` and `outr` with the post-amplifier's inputs,
+level-shift networks included.
 
 | Figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| Core bandwidth, extracted (at least 250 MHz) | 514 | 647 | 405 |
+| Core bandwidth, extracted (at least 250 MHz) | 498 | 618 | 398 |
 | C(out, inr), extracted | 0.016 fF | | |
 | C(outr, in), extracted | 0.002 fF | | |
 | Area | 9812 um² | | |
