@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Corner crossings report
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib simlog.tcl]
 cd $root
 
 set report [lindex $argv 0]
@@ -10,9 +11,7 @@ if {$report eq ""} {
 
 # read the crossing corners
 proc corners {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [simlog::read_text $path "crossings file"]
     set table {}
     foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
         set entry {}
@@ -39,14 +38,8 @@ proc run_benches {config benches names out} {
     set handle [open [file join [file dirname $out] [file tail $out].log] w]
     puts $handle $output
     close $handle
-    set table [file join $out spec table.md]
-    if {![file readable $table]} {
-        error "crossings: $config left no table in $out"
-    }
-    set handle [open $table r]
-    set text [string trim [read $handle]]
-    close $handle
-    return [list $status $text $output]
+    set text [simlog::read_text [file join $out spec table.md] "table from $config in"]
+    return [list $status [string trim $text] $output]
 }
 
 set crossings [corners crossings/corners.toml]
