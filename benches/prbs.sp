@@ -10,12 +10,12 @@
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd) vdd#branch
-+ @m.xdut.xpa.xpairp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpa.xpairp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xpa.xpairn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpa.xpairn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xpa.xtail.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpa.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xload.xpairp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xload.xpairp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xload.xpairn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xload.xpairn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xload.xtail.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xload.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+
+* post-amplifier pair and tail, and those of its copy
+set devices = ( xdut.xpa.xpairp xdut.xpa.xpairn xdut.xpa.xtail xload.xpairp xload.xpairn xload.xtail )
+foreach device $devices
+  save @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+end
 
 * run from the settled loop at the mean
 tran 5p 520n 0 20p
@@ -34,7 +34,7 @@ echo "cm_pp_mv = $&cm_pp_mv"
 
 * smallest Vds - Vdsat of the post-amplifier pair and tail, and of its copy, over the second period
 set worst = 10
-foreach device xdut.xpa.xpairp xdut.xpa.xpairn xdut.xpa.xtail xload.xpairp xload.xpairn xload.xtail
+foreach device $devices
   let margin = @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   meas tran lowest min margin from=256n to=510n
   if lowest < $worst
