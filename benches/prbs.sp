@@ -2,6 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/welkin_rx.spice
 .include benches/supply.inc
+.include benches/load.inc
 .include benches/receiver.inc
 
 * 0 to 40 uA at 0.4 A/W, 20 uA mean before the pattern

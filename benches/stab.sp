@@ -2,6 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/welkin_rx.spice
 .include benches/supply.inc
+.include benches/load.inc
 
 * photodiode, mean current and the ringdown pulse
 .param responsivity=0.4

@@ -1,4 +1,4 @@
-* Supply, bias, trim pins and next stage
+* Supply, bias and trim pins
 
 * supply and bias references, ramped from 0 when supply_start is 0
 .param supply_start=1
@@ -21,8 +21,3 @@ Rtrim_m3 drive_m3 trim_m3 1k
 Rtrim_m2 drive_m2 trim_m2 1k
 Rtrim_m1 drive_m1 trim_m1 1k
 Rtrim_m0 drive_m0 trim_m0 1k
-
-* next stage, on its own supply and left out of power
-Vload vload 0 dc {vdd} pwl(0 {supply_start*vdd} 1u {vdd})
-Iload vload ib_load dc 10u pwl(0 {supply_start*10u} 1u 10u)
-Xload outp outn loadp loadn vload 0 ib_load postamp

@@ -57,3 +57,34 @@ proc session::stop {session} {
     catch {close $channel}
     close [dict get $session log]
 }
+
+# Refuse simulator output that holds a fallback or an error
+proc session::verify {text} {
+    if {[regexp -nocase {transient op} $text]} {
+        error "session: operating point did not converge (transient op fallback)"
+    }
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error\M} $line]} {
+            error "session: simulator error: [string trim $line]"
+        }
+    }
+    return $text
+}
+
+# Send one command and refuse what it printed if it holds a fallback or an error
+proc session::checked {session text} {
+    return [verify [command $session $text]]
+}
+
+# Read "name = number" from simulator output, refusing a fallback or an error
+proc session::value {text name} {
+    verify $text
+    set pattern "(?n)^\\s*[string map {( \\( ) \\) . \\.} $name]\\s*=\\s*(\\S+)\\s*$"
+    if {![regexp $pattern $text -> value]} {
+        error "session: no value of $name in the simulator output"
+    }
+    if {![string is double -strict $value]} {
+        error "session: value of $name is not a number: $value"
+    }
+    return $value
+}

@@ -19,26 +19,6 @@ proc trim::pins {code} {
     return $levels
 }
 
-# Read "name = number" from simulator output, refusing a fallback or an error
-proc trim::read_value {text name} {
-    if {[regexp -nocase {transient op} $text]} {
-        error "trim: operating point did not converge (transient op fallback)"
-    }
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error:} $line]} {
-            error "trim: simulator error: [string trim $line]"
-        }
-    }
-    set pattern "(?n)^\\s*[string map {( \\( ) \\) . \\.} $name]\\s*=\\s*(\\S+)\\s*$"
-    if {![regexp $pattern $text -> value]} {
-        error "trim: no value of $name in the simulator output"
-    }
-    if {![string is double -strict $value]} {
-        error "trim: value of $name is not a number: $value"
-    }
-    return $value
-}
-
 # Find the code with the smallest offset by successive approximation
 #
 # measure is a command prefix that takes a signed code and returns the offset in mV.

@@ -2,16 +2,14 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {session trim} {
-    source [file join $root lib $library.tcl]
-}
+source [file join $root lib session.tcl]
 set cases [file join $root tests cases]
 set scratch [makeDirectory session_files]
 
 test session-divider "an operating point reads back through the session" -body {
     set session [session::start [file join $cases divider.sp] [file join $scratch divider.log]]
     session::command $session "op"
-    set value [trim::read_value [session::command $session "print v(middle)"] "v(middle)"]
+    set value [session::value [session::command $session "print v(middle)"] "v(middle)"]
     session::stop $session
     format %.4f $value
 } -result 0.6000
@@ -20,7 +18,7 @@ test session-alter "an altered source moves the next operating point" -body {
     set session [session::start [file join $cases divider.sp] [file join $scratch alter.log]]
     session::command $session "alter vsupply dc=0.9"
     session::command $session "op"
-    set value [trim::read_value [session::command $session "print v(middle)"] "v(middle)"]
+    set value [session::value [session::command $session "print v(middle)"] "v(middle)"]
     session::stop $session
     format %.4f $value
 } -result 0.3000
@@ -42,8 +40,8 @@ test session-floating "a floating node fails the reader" -body {
     set text [session::command $session "op"]
     append text "\n" [session::command $session "print v(middle)"]
     session::stop $session
-    trim::read_value $text "v(middle)"
-} -returnCodes error -match glob -result "trim: *"
+    session::value $text "v(middle)"
+} -returnCodes error -match glob -result "session: *"
 
 test session-startup "a session by hand takes the kit's start-up lines" -setup {
     set saved [array get ::env SPICE_USERINIT_DIR]
@@ -67,5 +65,28 @@ test session-no-startup "a start-up folder without its file fails" -setup {
     unset -nocomplain ::env(SPICE_USERINIT_DIR)
     array set ::env $saved
 } -returnCodes error -match glob -result "*no .spiceinit*"
+
+# Value reader
+set printed "ngspice 7 -> print v(outp)-v(outn)\nv(outp)-v(outn) = -1.234500e-03"
+
+test read-value "a printed value reads back" -body {
+    session::value "Doing analysis at TEMP = 27\n$printed" "v(outp)-v(outn)"
+} -result -1.234500e-03
+
+test read-fallback "a transient op note fails" -body {
+    session::value "Note: Transient op started\n$printed" "v(outp)-v(outn)"
+} -returnCodes error -match glob -result "*did not converge*"
+
+test read-missing "no printed value fails" -body {
+    session::value "Doing analysis at TEMP = 27" "v(outp)-v(outn)"
+} -returnCodes error -match glob -result "*no value*"
+
+test read-garbled "a value that is no number fails" -body {
+    session::value "v(outp)-v(outn) = 1.2e-0x3" "v(outp)-v(outn)"
+} -returnCodes error -match glob -result "*not a number*"
+
+test read-error "a simulator error fails" -body {
+    session::value "Error: no such vector outp\n$printed" "v(outp)-v(outn)"
+} -returnCodes error -match glob -result "*simulator error*"
 
 cleanupTests

@@ -122,29 +122,6 @@ test pins-garbled "a code that is no number fails" -body {
     trim::pins 1.5
 } -returnCodes error -match glob -result "*outside*"
 
-# Offset reader
-set printed "ngspice 7 -> print v(outp)-v(outn)\nv(outp)-v(outn) = -1.234500e-03"
-
-test read-value "a printed value reads back" -body {
-    trim::read_value "Doing analysis at TEMP = 27\n$printed" "v(outp)-v(outn)"
-} -result -1.234500e-03
-
-test read-fallback "a transient op note fails" -body {
-    trim::read_value "Note: Transient op started\n$printed" "v(outp)-v(outn)"
-} -returnCodes error -match glob -result "*did not converge*"
-
-test read-missing "no printed value fails" -body {
-    trim::read_value "Doing analysis at TEMP = 27" "v(outp)-v(outn)"
-} -returnCodes error -match glob -result "*no value*"
-
-test read-garbled "a value that is no number fails" -body {
-    trim::read_value "v(outp)-v(outn) = 1.2e-0x3" "v(outp)-v(outn)"
-} -returnCodes error -match glob -result "*not a number*"
-
-test read-error "a simulator error fails" -body {
-    trim::read_value "Error: no such vector outp\n$printed" "v(outp)-v(outn)"
-} -returnCodes error -match glob -result "*simulator error*"
-
 # Header for runs by hand
 set scratch [makeDirectory trim_files]
 

@@ -41,7 +41,7 @@ if {[info exists env(SIGNOFF_HEADER)]} {
     set env(SPICE_USERINIT_DIR) [file join $root ngspice]
 }
 
-# Write the deck: models, cells, top cell, fixture, dark photodiode
+# Write the deck: models, cells, top cell, fixture, next stage, dark photodiode
 set deck [file join $folder trim.sp]
 set handle [open $deck w]
 puts $handle "* Trim search deck"
@@ -51,6 +51,7 @@ if {$netlist ne ""} {
 }
 puts $handle ".include [file join $root design welkin_rx.spice]"
 puts $handle ".include [file join $root benches supply.inc]"
+puts $handle ".include [file join $root benches load.inc]"
 puts $handle ".include [file join $root benches receiver.inc]"
 puts $handle "Iph 0 in dc 0"
 puts $handle ".end"
@@ -64,7 +65,7 @@ proc offset_at {session vdd code} {
     }
     set text [session::command $session "op"]
     append text "\n" [session::command $session "print v(outp)-v(outn)"]
-    return [expr {1000.0 * [trim::read_value $text "v(outp)-v(outn)"]}]
+    return [expr {1000.0 * [session::value $text "v(outp)-v(outn)"]}]
 }
 
 # Read the controlled sink against the fixed one at the chosen code
@@ -75,7 +76,7 @@ proc sink_share {session} {
     set sinks {controlled xnret fixed xnretr}
     dict for {name device} $sinks {
         session::command $session "let $name = @m.xdut.xoc.$device.msky130_fd_pr__nfet_01v8_lvt\[id\]"
-        set current($name) [trim::read_value [session::command $session "print $name"] $name]
+        set current($name) [session::value [session::command $session "print $name"] $name]
     }
     if {$current(fixed) <= 0} {
         error "trim: the fixed return sink carries no current"
