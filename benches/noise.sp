@@ -2,6 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/welkin_rx.spice
 .include benches/supply.inc
+.include benches/load.inc
 .include benches/receiver.inc
 
 * photocurrent, 0.4 A/W
@@ -21,7 +22,9 @@ foreach mean 0 50e-6
   op
 
   * integrate over the band, then over its low end
-  noise v(outp,outn) iph dec 20 1k 250meg
+  * ngspice integrates only up to the grid's last point, which for a stop of 250 MHz would be
+  * 224 MHz; the grid of 20 points a decade from 1 kHz has a point at 251 MHz, so stop there.
+  noise v(outp,outn) iph dec 20 1k 251.2meg
   let in_rms_na = inoise_total*1e9
   echo "in_rms_na = $&in_rms_na"
 
