@@ -1,4 +1,4 @@
-# PRBS7 pattern
+# PRBS patterns
 package provide welkin::prbs 1.0
 
 namespace eval prbs {
@@ -7,16 +7,30 @@ namespace eval prbs {
     variable start 2e-9
 }
 
-# Return one period (127 bits) of PRBS7, x^7 + x^6 + 1, from the all-ones state
-proc prbs::prbs7 {} {
-    set state 0x7f
+# Return one period (2^order - 1 bits) of the PRBS x^order + x^(order-1) + 1, from the all-ones state
+proc prbs::sequence {order} {
+    if {![string is integer -strict $order] || $order < 3 || $order > 31} {
+        error "prbs: order $order is not a whole number from 3 to 31"
+    }
+    set mask [expr {(1 << $order) - 1}]
+    set state $mask
     set bits {}
-    for {set n 0} {$n < 127} {incr n} {
-        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
-        set state [expr {(($state << 1) | $bit) & 0x7f}]
+    for {set n 0} {$n < $mask} {incr n} {
+        set bit [expr {(($state >> ($order - 1)) ^ ($state >> ($order - 2))) & 1}]
+        set state [expr {(($state << 1) | $bit) & $mask}]
         lappend bits $bit
     }
     return $bits
+}
+
+# One period (127 bits) of PRBS7, x^7 + x^6 + 1, the transistor benches' pattern
+proc prbs::prbs7 {} {
+    return [sequence 7]
+}
+
+# One period (32767 bits) of PRBS15, x^15 + x^14 + 1, the model's long pattern
+proc prbs::prbs15 {} {
+    return [sequence 15]
 }
 
 # Write a PWL photocurrent for the given bits, each bit one UI, linear edges
