@@ -8,7 +8,9 @@ VDD ?= 1.8
 RES ?=
 CAP ?=
 
-.PHONY: sim trim test check pending core-gds layout model-check prbs crossings
+.PHONY: sim trim test check pending core-gds layout model model-check prbs crossings
+
+OSDI := build/model/welkin_rx.osdi
 
 # whole receiver on PRBS7 at one corner
 sim:
@@ -22,7 +24,7 @@ test:
 	tclsh tests/run.tcl
 
 # project tests and the drawn core, then every sign-off configuration
-check: test core-gds
+check: test core-gds model
 	@for config in $(CONFIGS); do \
 	    echo "make: signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -31,7 +33,7 @@ check: test core-gds
 
 pending:
 	@echo "Pending items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 
 # draw the core from the kit's generators
 core-gds:
@@ -47,8 +49,17 @@ layout: core-gds
 	tclsh scripts/coupling.tcl build/extracted/core.spice || status=1; \
 	exit $$status
 
-model-check:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# compile the behavioural model
+model: $(OSDI)
+
+$(OSDI): model/welkin_rx.va
+	@mkdir -p build/model
+	openvaf model/welkin_rx.va -o $(OSDI)
+
+# fit the model at one corner from the transistors and print the two side by side
+model-check: model
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-check
+	@cat build/signoff/model-check/spec/model/$(CORNER)/comparison.txt
 
 # regenerate the PRBS7 photocurrent source
 prbs:
