@@ -117,6 +117,9 @@ foreach mean 0 50e-6
   meas tran residue max deviation from=16.2n to=26.2n
   let ring_pct = 100*residue/peak
   echo "ring_pct = $&ring_pct"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata pulse_{$mean}.dat response
 end
 .endc
 .end

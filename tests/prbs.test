@@ -39,6 +39,20 @@ test prbs-runs "the longest runs are seven ones and six zeros" -body {
     list [longest_run $bits 1] [longest_run $bits 0]
 } -result {7 6}
 
+test prbs15-length "one period of PRBS15 is 32767 bits with 16384 ones" -body {
+    set bits [prbs::prbs15]
+    list [llength $bits] [tcl::mathop::+ {*}$bits]
+} -result {32767 16384}
+
+test prbs15-runs "the longest runs of PRBS15 are fifteen ones and fourteen zeros" -body {
+    set bits [prbs::prbs15]
+    list [longest_run $bits 1] [longest_run $bits 0]
+} -result {15 14}
+
+test prbs-order "an order that is no whole number from 3 to 31 fails" -body {
+    prbs::sequence 2.5
+} -returnCodes error -match glob -result "*not a whole number*"
+
 test prbs-period "no shift shorter than the period repeats the pattern" -body {
     set bits [prbs::prbs7]
     set repeats 0
