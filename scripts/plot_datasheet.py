@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Generates the datasheet plots in doc/img from the waveforms of the last sign-off run."""
+"""Generates the datasheet plots in doc/img from the waveforms of the last sign-off run.
+
+Reads build/signoff/welkin_rx/spec, which `signoff run signoff/welkin_rx.toml` (or `make check`)
+leaves: the ac, prbs and stab benches' waveforms and the model bench's transistor and model runs.
+"""
 import pathlib
 import sys
 
@@ -25,17 +29,21 @@ def read_columns(path):
 
 
 def transimpedance():
-    """Plot the dark transimpedance at every corner."""
+    """Plot the dark transimpedance at every corner, with the model fitted at each."""
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner in CORNERS:
+    for number, corner in enumerate(CORNERS):
+        colour = f"C{number}"
         frequency, magnitude = read_columns(RUN / "ac" / corner / "ac_0.dat")
-        axes.semilogx(frequency, magnitude, label=corner)
+        axes.semilogx(frequency, magnitude, color=colour, label=f"{corner}, extracted core")
+        frequency, magnitude = read_columns(RUN / "model" / corner / "model_ac.dat")
+        axes.semilogx(frequency, magnitude, color=colour, linestyle="--", linewidth=0.9,
+                      label=f"{corner}, model")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|Z| (dBOhm)")
     axes.set_ylim(50, 95)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    axes.set_title("Differential transimpedance, dark, extracted core")
+    axes.legend(fontsize=7, ncol=2)
+    axes.set_title("Differential transimpedance, dark")
     figure.tight_layout()
     figure.savefig(OUT / "transimpedance.png")
 
@@ -64,6 +72,91 @@ def eye(corner):
     figure.savefig(OUT / f"eye_{corner}.png")
 
 
+def read_table(path):
+    """Read a whitespace table with a header line into a list of float columns."""
+    if not path.is_file():
+        sys.exit(f"plot: no data file {path}; run signoff run signoff/welkin_rx.toml first")
+    rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+    return [[float(row[n]) for row in rows] for n in range(len(rows[0]))]
+
+
+def input_noise():
+    """Plot the input-referred noise density at every corner, with the model at each."""
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for number, corner in enumerate(CORNERS):
+        colour = f"C{number}"
+        frequency, density = read_columns(RUN / "model" / corner / "transistors_noise.dat")
+        axes.loglog(frequency, [d * 1e12 for d in density], color=colour,
+                    label=f"{corner}, extracted core")
+        frequency, density = read_columns(RUN / "model" / corner / "model_noise.dat")
+        axes.loglog(frequency, [d * 1e12 for d in density], color=colour, linestyle="--",
+                    linewidth=0.9, label=f"{corner}, model")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (pA/rtHz)")
+    axes.set_ylim(2, 2000)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    axes.set_title("Input-referred noise density, dark")
+    figure.tight_layout()
+    figure.savefig(OUT / "input_noise.png")
+
+
+def offset_against_code():
+    """Plot the output offset against the signed trim code, transistors and model."""
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for number, corner in enumerate(CORNERS):
+        colour = f"C{number}"
+        code, transistors, model = read_table(RUN / "model" / corner / "offsets.dat")
+        axes.plot(code, transistors, "o", color=colour, markersize=4,
+                  label=f"{corner}, extracted core")
+        axes.plot(code, model, "-", color=colour, linewidth=0.9, label=f"{corner}, model")
+    axes.set_xlabel("signed trim code")
+    axes.set_ylabel("outp - outn offset (mV)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    axes.set_title("Output offset against trim code, dark, no mismatch")
+    figure.tight_layout()
+    figure.savefig(OUT / "offset_trim.png")
+
+
+def pulse_response():
+    """Plot the response to a 10 uA, 1 ns pulse at every corner."""
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        time, response = read_columns(RUN / "stab" / corner / "pulse_0.dat")
+        axes.plot([t * 1e9 for t in time], [(v - response[0]) * 1e3 for v in response],
+                  label=corner)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("outp - outn change (mV)")
+    axes.set_xlim(0, 20)
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    axes.set_title("Response to a 10 uA, 1 ns pulse at 5 ns, dark, extracted core")
+    figure.tight_layout()
+    figure.savefig(OUT / "pulse_response.png")
+
+
+def model_eye(corner):
+    """Fold the model's PRBS15 response into a two-UI eye, as a density of traces."""
+    times, values = read_columns(RUN / "model" / corner / "long.dat")
+    span = 2 * UI
+    start = 2e-9
+    phase, level = [], []
+    for time, value in zip(times, values):
+        if time < start + 20 * UI or time > start + 32767 * UI:
+            continue
+        phase.append(((time - start) % span) * 1e9)
+        level.append(value * 1e3)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axes.hist2d(phase, level, bins=(80, 160), cmap="Blues", cmin=1)
+    axes.set_xlabel("time in two UI (ns)")
+    axes.set_ylabel("outp - outn (mV)")
+    axes.grid(True, alpha=0.3)
+    axes.set_title(f"Model: PRBS15 eye at 2 uA OMA, {corner}")
+    figure.tight_layout()
+    figure.savefig(OUT / f"model_eye_{corner}.png")
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     print("plot: transimpedance")
@@ -71,3 +164,11 @@ if __name__ == "__main__":
     for corner in CORNERS:
         print(f"plot: eye at {corner}")
         eye(corner)
+    print("plot: input noise")
+    input_noise()
+    print("plot: offset against trim code")
+    offset_against_code()
+    print("plot: pulse response")
+    pulse_response()
+    print("plot: model eye at tt")
+    model_eye("tt")

@@ -35,9 +35,8 @@ Light drives current into `in`, so the main TIA output falls and `outp` rises ab
 ## Results
 
 The figures below come from the extracted layout of the core and the schematic of every other block (transistors
-with estimated wire loads). They were made by `make check` on the sources of commit 6abd20b, whose receiver
-verdict was SIGNOFF OPEN (only the model's agreement failed, and it is pending) and whose core verdict was SIGNOFF
-PASS. `signoff` labels the receiver's rows "on the schematic" because three of its four blocks are schematics, but
+with estimated wire loads), except the rows marked as the model's. They were made by `make check` on the sources
+of commit a025063, whose verdict was SIGNOFF PASS for both the receiver and the core. `signoff` labels the receiver's rows "on the schematic" because three of its four blocks are schematics, but
 the core in those runs is Magic's extraction. Where a bench prints a figure at two operating points (dark and a
 20 uA mean), the worse one is given. Offset figures are over ten fixed-seed mismatch samples a corner.
 
@@ -47,7 +46,7 @@ the core in those runs is Magic's extraction. Where a bench prints a figure at t
 | -3 dB bandwidth | at least 250 MHz | 460 | 576 | 362 |
 | Peaking over the whole sweep | at most 2 dB | 1.31 | 1.35 | 1.16 |
 | Offset-cancellation high-pass corner | at most 1000 kHz | 201 | 245 | 155 |
-| Input noise, 1 kHz to 250 MHz | at most 250 nA (150 nA stretch) | 74.4 | 61.7 | 89.2 |
+| Input noise, 1 kHz to 251 MHz | at most 250 nA (150 nA stretch) | 78.9 | 65.6 | 94.3 |
 | Bit errors, PRBS7 at 500 Mb/s | 0 | 0 | 0 | 0 |
 | Eye height | at least 50 mV | 528 | 551 | 424 |
 | Eye width | at least 0.6 UI | 0.985 | 0.985 | 0.985 |
@@ -67,8 +66,15 @@ the core in those runs is Magic's extraction. Where a bench prints a figure at t
 | Output common mode peak-to-peak over the PRBS (own row) | at most 100 mV | 14.6 | 21.6 | 10.6 |
 | Post-amplifier pair and tail Vds - Vdsat over the PRBS, smallest (own row) | above 0 mV | 136 | 117 | 83 |
 | Core bandwidth, core alone, extracted (core configuration) | at least 250 MHz | 498 | 618 | 398 |
-| Model bandwidth against transistors | at most 10 % | not built | | |
-| Model sensitivity at a BER of 1e-12 (stretch) | at most 3 uA OMA | not built | | |
+| Model -3 dB bandwidth against transistors, dark | at most 10 % | 0.175 | 0.189 | 0.136 |
+| Model sensitivity at a BER of 1e-12 (stretch; model estimate) | at most 3 uA OMA | 1.68 | 1.67 | 1.75 |
+| Model offset against transistors, worst of 13 trim codes (own row) | at most 1 LSB | 0.31 | 0.23 | 0.39 |
+
+The noise band ends at 251 MHz because ngspice integrates only up to the last point of its frequency grid, and at
+20 points a decade from 1 kHz the first point past 250 MHz is 251 MHz. The model's bandwidth error is small by
+construction: its natural frequency and Q are solved from the transistors' -3 dB point and peak, so the row
+shows that the fit and the Verilog-A agree, not that a second-order low-pass holds far above the band (the model
+falls faster than the transistors above 1 GHz). The model's own figures are in the next table.
 
 The corners are tt (27 C, 1.8 V), slow_cold (ss, 1.71 V, -40 C, resistors and MIM capacitors high) and fast_hot
 (ff, 1.89 V, 105 C, resistors and MIM capacitors low). The curves are in the [datasheet](doc/datasheet.md).
@@ -76,6 +82,33 @@ The corners are tt (27 C, 1.8 V), slow_cold (ss, 1.71 V, -40 C, resistors and MI
 and cold with low passives, fast and hot at 1.71 V, fast and cold with high passives, slow and hot with low
 passives) and writes [doc/crossings.md](doc/crossings.md), failures included. It takes about two minutes on eight
 cores and is not part of CI.
+
+### Behavioural model
+
+`model/welkin_rx.va` is a Verilog-A model of the receiver with its pins. The model bench fits it at each corner
+from the transistors (extracted core, dark, code 0, no mismatch) and then runs it in ngspice. From the same
+`make check` on commit a025063:
+
+| Figure | Source | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| Transimpedance at 10 MHz, dBOhm | transistors | 84.57 | 86.83 | 81.51 |
+| | model | 84.59 | 86.85 | 81.52 |
+| -3 dB bandwidth, MHz | transistors | 460.7 | 576.7 | 362.4 |
+| | model | 459.9 | 575.6 | 361.9 |
+| Peaking over the whole sweep, dB | transistors | 1.08 | 1.15 | 0.92 |
+| | model | 1.07 | 1.13 | 0.92 |
+| High-pass corner, kHz | transistors | 160.5 | 202.6 | 117.6 |
+| | model | 160.9 | 203.4 | 117.8 |
+| Input noise, 1 kHz to 251 MHz, nA rms | transistors | 75.5 | 63.3 | 89.1 |
+| | model | 75.1 | 62.8 | 89.1 |
+| PRBS15 eye at 2 uA OMA, mV | model | 28.8 | 36.3 | 20.9 |
+| Output noise over the whole response, mV rms | model | 1.72 | 2.15 | 1.30 |
+| Sensitivity at a BER of 1e-12, uA OMA | model estimate | 1.68 | 1.67 | 1.75 |
+
+The transistors' figures here are dark (the results table above takes the worse of dark and a 20 uA mean). The
+sensitivity is an estimate from the model alone: the PRBS15 eye gives the opening per microampere of modulation,
+the model's `.noise` gives the output noise, and the sensitivity is the modulation at which half the opening is
+7.03 times the noise. The [datasheet](doc/datasheet.md) says how to use the model and what it leaves out.
 
 ## Using it
 
@@ -86,6 +119,10 @@ Three commands cover normal work:
 | `make sim CORNER=tt` | Runs the whole receiver in ngspice on PRBS7 at 500 Mb/s at one corner and prints its figures |
 | `make check` | Runs the project's tests, draws the core, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make layout` | Draws the core, runs its own sign-off (DRC, LVS, extraction and its bandwidth row), then prints the extracted coupling from each output to the other side's input |
+
+`make model-check CORNER=tt` compiles the model, fits it at that corner from the transistors, runs it, and prints
+the model's figures beside the transistors' (about 30 s a corner). `make model` only compiles
+`build/model/welkin_rx.osdi` from `model/welkin_rx.va` with OpenVAF.
 
 `make trim CORNER=ss TEMP=105 SEED=7` runs the production trim search by hand on one mismatch sample and prints
 the chosen code and the residual offset. It writes the same model header as the sign-off: the kit's process section
@@ -115,7 +152,7 @@ extracted sample 3 only in kind. On the sources of commit 6abd20b:
 The project needs `signoff`, the sign-off command of this machine image. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff/pending` lists every
 row that is not met yet and every part that is not built yet, each with its reason, and `make check` prints it.
-ngspice 45, Tcl 8.6 with tcltest, and the SKY130 kit under `$PDK_ROOT` are needed as well.
+ngspice 45, OpenVAF, Tcl 8.6 with tcltest, and the SKY130 kit under `$PDK_ROOT` are needed as well.
 
 ## Pins
 
@@ -164,6 +201,16 @@ level-shift networks included.
 The layout fault (`tests/faults/nc_gate_on_own_drain.patch`) wires the gates of the main side's NC devices to
 their own drains, and LVS catches it.
 
+## Planted faults
+
+`signoff run` plants each fault in a copy of the project and requires a check that passes without it to fail.
+
+| Fault | Patch | Caught by |
+| --- | --- | --- |
+| The post-amplifier inputs exchanged in the top cell | `tests/faults/swapped_postamp_inputs.patch` | `function_typical` (bit errors on PRBS7) |
+| Four of bit 3's eight unit sinks wired to bit 2, so bit 2 weighs 12 units and bit 3 four | `tests/faults/dac_bit3_units_on_bit2.patch` | `model_offset_agreement`: the model's offset against code, two straight halves, misses the transistors' by 4.3 to 4.7 LSB |
+| The gates of the main side's NC devices wired to their own drains | `tests/faults/nc_gate_on_own_drain.patch` | LVS of the drawn core |
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -173,7 +220,8 @@ their own drains, and LVS catches it.
 | benches/ | ngspice testbenches, the eye script and the PRBS7 source (generated by `scripts/prbs7_pwl.tcl`) |
 | trim/ | the production trim search |
 | ngspice/ | the kit's start-up lines for every ngspice run that the sign-off does not start |
-| lib/ | Tcl packages for the PRBS pattern, the eye, the trim search, the ngspice session and the coupling reader |
+| model/ | the Verilog-A model and its bench, which fits it from the transistors and runs it |
+| lib/ | Tcl packages for the PRBS patterns, the eye, the trim search, the model fit, the ngspice session and the coupling reader |
 | signoff/ | the sign-off configurations of the receiver and the drawn core, the locked limits (copies, never edited) and the pending list |
 | crossings/ | the corner crossings and the two configurations that `make crossings` runs at them (never CI) |
 | tests/ | tcltest tests, their own input decks in `tests/cases/`, and the planted fault patches in `tests/faults/` |
