@@ -56,8 +56,8 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 
 | Failure | Cause | Fix |
 | --- | --- | --- |
-| The `noise` bench's input noise, labelled 1 kHz to 250 MHz, stopped at 224 MHz | ngspice integrates `.noise` only up to the last point of its grid, and at 20 points a decade from 1 kHz the last point under 250 MHz is 224 MHz. A model with a known white density of 5 pA/rtHz read 75.0 nA instead of 79.1 nA | The sweep stops at 251.2 MHz, the grid's first point past 250 MHz. The figures rose by about 6 % (tt 74.4 to 78.9 nA) |
+| The `noise` bench's input noise, labelled 1 kHz to 250 MHz, stopped at 224 MHz | ngspice integrates `.noise` only up to the last point of its grid, and at 20 points a decade from 1 kHz the last point under 250 MHz is 224 MHz. A model of 5 pA/rtHz white noise with a 100 kHz flicker corner read 74.9 nA, against 79.3 nA from 1 kHz to 250 MHz by hand | The sweep stops at 251.2 MHz, the grid's first point past 250 MHz. The figures rose by about 6 % (tt 74.4 to 78.9 nA) |
 | The first model had 0.04 dB of peaking against the transistors' 1.08 dB (model bench, tt) | Its offset loop was a plain first-order high-pass, while the transistors' peaking over the whole sweep is the loop's lift near 700 kHz, not the low-pass (0.04 dB from 10 MHz up) | The loop is an integrator with one more pole, fitted from the lower -3 dB frequency and the lift. The model's peaking is now within 0.02 dB |
 | A noise fit of white density and flicker corner alone, read from the density at 10 kHz against 10 MHz, gave a corner of 4.5 MHz (model bench, tt) | Below the high-pass corner the input-referred density falls as 1/f, not 1/sqrt(f): it is the loop's own noise at its null, referred to the input through the high-pass, not flicker noise | The loop's noise is a term of its own (`en`, at the loop's null). The white, flicker and loop terms are fitted by least squares on the whole spectrum |
 | One straight line through the offsets at 13 codes left 0.63 LSB at fast_hot (model bench) | The DAC's two signs run through separate mirrors, whose steps differ by about 4 % | The model has a step for each sign, which leaves 0.39 LSB |
-| The model's PRBS15 run took 2.5 minutes for 65.5 us (scratch deck, tt) | A PWL source of 65 thousand points is searched from its start at every time step | The pattern is read by ngspice's file source, and the run takes about 13 s |
+| The model's PRBS15 run took 2.5 minutes for 65.5 us (scratch deck, tt) | Evaluating a PWL source of 65 thousand points took most of each time step: a tenth of the pattern took 6.0 s, against 1.3 s with a pulse source of the same rate | The pattern is read by ngspice's file source, and the run takes about 13 s |
