@@ -50,7 +50,7 @@ foreach entry $crossings {
 file mkdir build/crossings
 
 set runs {
-    receiver crossings/welkin_rx.toml {ac noise stab startup prbs trim}
+    receiver crossings/welkin_rx.toml {ac noise stab startup prbs trim model}
     core crossings/core.toml {core_ac}
 }
 set sections {}
