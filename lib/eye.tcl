@@ -6,39 +6,13 @@ namespace eval eye {}
 
 # Read a two-column waveform (time, value) written by ngspice wrdata
 proc eye::read_waveform {path} {
-    if {[catch {simlog::read_text $path "waveform file"} text]} {
-        error "eye: $text"
+    if {[catch {simlog::read_pairs $path "waveform file"} pairs]} {
+        error "eye: $pairs"
     }
-    set lines [split $text "\n"]
-
-    set times {}
-    set values {}
-    set header 1
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {$header && ![string is double -strict [lindex $fields 0]]} {
-            set header 0
-            continue
-        }
-        set header 0
-        if {[llength $fields] < 2} {
-            error "eye: short line in $path: $line"
-        }
-        lassign $fields time value
-        if {![string is double -strict $time] || ![string is double -strict $value]} {
-            error "eye: unreadable line in $path: $line"
-        }
-        if {[llength $times] && $time < [lindex $times end]} {
-            error "eye: time runs backwards in $path at $time"
-        }
-        lappend times $time
-        lappend values $value
-    }
-    if {[llength $times] < 2} {
+    if {[llength [lindex $pairs 0]] < 2} {
         error "eye: no samples in $path"
     }
-    return [list $times $values]
+    return $pairs
 }
 
 # Sample the waveform at sorted times by linear interpolation

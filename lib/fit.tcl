@@ -1,5 +1,6 @@
 # Fit of the behavioural model's parameters, and the sensitivity estimate
 package provide welkin::fit 1.0
+source [file join [file dirname [info script]] simlog.tcl]
 
 namespace eval fit {
     # Q at a BER of 1e-12
@@ -127,26 +128,11 @@ proc fit::lift {a} {
 
 # Read a two-column spectrum (frequency, density) written by ngspice wrdata
 proc fit::read_spectrum {path} {
-    if {![file readable $path]} {
-        error "fit: no spectrum file $path"
+    if {[catch {simlog::read_pairs $path "spectrum file"} pairs]} {
+        error "fit: $pairs"
     }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
     set spectrum {}
-    set header 1
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {$header && ![string is double -strict [lindex $fields 0]]} {
-            set header 0
-            continue
-        }
-        set header 0
-        if {[llength $fields] < 2} {
-            error "fit: short line in $path: $line"
-        }
-        lassign $fields frequency density
+    foreach frequency [lindex $pairs 0] density [lindex $pairs 1] {
         number "frequency in $path" $frequency
         number "density in $path" $density
         lappend spectrum $frequency $density

@@ -19,6 +19,17 @@ proc trim::pins {code} {
     return $levels
 }
 
+# Settle an open ngspice session at one signed code and return the output offset in volts
+#
+# The session's deck drives each trim pin from a source named v<pin>. Needs the session library.
+proc trim::offset {session vdd code} {
+    dict for {pin level} [pins $code] {
+        session::checked $session "alter v$pin dc=[expr {$level * $vdd}]"
+    }
+    session::checked $session "op"
+    return [session::value [session::checked $session "print v(outp)-v(outn)"] "v(outp)-v(outn)"]
+}
+
 # Find the code with the smallest offset by successive approximation
 #
 # measure is a command prefix that takes a signed code and returns the offset in mV.

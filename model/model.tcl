@@ -95,21 +95,12 @@ proc noise {session name stop} {
     return [dict create input $input output $output]
 }
 
-# Settled output offset at one signed code, in volts
-proc offset_at {session vdd code} {
-    dict for {pin level} [trim::pins $code] {
-        session::checked $session "alter v$pin dc=[expr {$level * $vdd}]"
-    }
-    session::checked $session "op"
-    return [session::value [session::checked $session "print v(outp)-v(outn)"] "v(outp)-v(outn)"]
-}
-
 # Offsets at every code, on a session tightened as the trim search's is
 proc offsets {session vdd codes} {
     session::checked $session "option reltol=1e-6 vntol=1e-8"
     set result {}
     foreach code $codes {
-        lappend result [offset_at $session $vdd $code]
+        lappend result [trim::offset $session $vdd $code]
     }
     return $result
 }

@@ -63,7 +63,7 @@ foreach {label config benches} $runs {
 
 # write the report
 set commit [exec git rev-parse --short HEAD]
-set dirty [expr {[exec git status --porcelain -- design benches signoff layout trim lib crossings] ne ""}]
+set dirty [expr {[exec git status --porcelain -- design benches signoff layout trim model lib crossings] ne ""}]
 set handle [open $report w]
 puts $handle "# Corner crossings"
 puts $handle ""

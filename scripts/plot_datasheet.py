@@ -28,6 +28,18 @@ def read_columns(path):
     return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
 
 
+def finish(figure, axes, name, xlabel, ylabel, title, legend=True, grid="major"):
+    """Label, grid and save one plot as doc/img/NAME.png."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which=grid, alpha=0.3)
+    if legend:
+        axes.legend(fontsize=7, ncol=2)
+    axes.set_title(title)
+    figure.tight_layout()
+    figure.savefig(OUT / f"{name}.png")
+
+
 def transimpedance():
     """Plot the dark transimpedance at every corner, with the model fitted at each."""
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
@@ -38,14 +50,9 @@ def transimpedance():
         frequency, magnitude = read_columns(RUN / "model" / corner / "model_ac.dat")
         axes.semilogx(frequency, magnitude, color=colour, linestyle="--", linewidth=0.9,
                       label=f"{corner}, model")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|Z| (dBOhm)")
     axes.set_ylim(50, 95)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    axes.set_title("Differential transimpedance, dark")
-    figure.tight_layout()
-    figure.savefig(OUT / "transimpedance.png")
+    finish(figure, axes, "transimpedance", "frequency (Hz)", "|Z| (dBOhm)",
+           "Differential transimpedance, dark", grid="both")
 
 
 def eye(corner):
@@ -64,12 +71,8 @@ def eye(corner):
         trace_t.append(phase)
         trace_v.append(value * 1e3)
     axes.plot(trace_t, trace_v, color="tab:blue", linewidth=0.5, alpha=0.5)
-    axes.set_xlabel("time in two UI (s)")
-    axes.set_ylabel("outp - outn (mV)")
-    axes.grid(True, alpha=0.3)
-    axes.set_title(f"PRBS7 eye at 500 Mb/s, {corner}, extracted core")
-    figure.tight_layout()
-    figure.savefig(OUT / f"eye_{corner}.png")
+    finish(figure, axes, f"eye_{corner}", "time in two UI (s)", "outp - outn (mV)",
+           f"PRBS7 eye at 500 Mb/s, {corner}, extracted core", legend=False)
 
 
 def read_table(path):
@@ -91,14 +94,9 @@ def input_noise():
         frequency, density = read_columns(RUN / "model" / corner / "model_noise.dat")
         axes.loglog(frequency, [d * 1e12 for d in density], color=colour, linestyle="--",
                     linewidth=0.9, label=f"{corner}, model")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (pA/rtHz)")
     axes.set_ylim(2, 2000)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    axes.set_title("Input-referred noise density, dark")
-    figure.tight_layout()
-    figure.savefig(OUT / "input_noise.png")
+    finish(figure, axes, "input_noise", "frequency (Hz)", "input noise (pA/rtHz)",
+           "Input-referred noise density, dark", grid="both")
 
 
 def offset_against_code():
@@ -110,13 +108,8 @@ def offset_against_code():
         axes.plot(code, transistors, "o", color=colour, markersize=4,
                   label=f"{corner}, extracted core")
         axes.plot(code, model, "-", color=colour, linewidth=0.9, label=f"{corner}, model")
-    axes.set_xlabel("signed trim code")
-    axes.set_ylabel("outp - outn offset (mV)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    axes.set_title("Output offset against trim code, dark, no mismatch")
-    figure.tight_layout()
-    figure.savefig(OUT / "offset_trim.png")
+    finish(figure, axes, "offset_trim", "signed trim code", "outp - outn offset (mV)",
+           "Output offset against trim code, dark, no mismatch")
 
 
 def pulse_response():
@@ -126,14 +119,9 @@ def pulse_response():
         time, response = read_columns(RUN / "stab" / corner / "pulse_0.dat")
         axes.plot([t * 1e9 for t in time], [(v - response[0]) * 1e3 for v in response],
                   label=corner)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("outp - outn change (mV)")
     axes.set_xlim(0, 20)
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    axes.set_title("Response to a 10 uA, 1 ns pulse at 5 ns, dark, extracted core")
-    figure.tight_layout()
-    figure.savefig(OUT / "pulse_response.png")
+    finish(figure, axes, "pulse_response", "time (ns)", "outp - outn change (mV)",
+           "Response to a 10 uA, 1 ns pulse at 5 ns, dark, extracted core")
 
 
 def model_eye(corner):
@@ -149,12 +137,8 @@ def model_eye(corner):
         level.append(value * 1e3)
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     axes.hist2d(phase, level, bins=(80, 160), cmap="Blues", cmin=1)
-    axes.set_xlabel("time in two UI (ns)")
-    axes.set_ylabel("outp - outn (mV)")
-    axes.grid(True, alpha=0.3)
-    axes.set_title(f"Model: PRBS15 eye at 2 uA OMA, {corner}")
-    figure.tight_layout()
-    figure.savefig(OUT / f"model_eye_{corner}.png")
+    finish(figure, axes, f"model_eye_{corner}", "time in two UI (ns)", "outp - outn (mV)",
+           f"Model: PRBS15 eye at 2 uA OMA, {corner}", legend=False)
 
 
 if __name__ == "__main__":

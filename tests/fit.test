@@ -175,7 +175,7 @@ test noise-missing "a missing spectrum fails" -body {
 
 test noise-garbled "a garbled spectrum line fails" -body {
     fit::read_spectrum [file join $cases spectrum_garbled.dat]
-} -returnCodes error -match glob -result "*not a finite number*"
+} -returnCodes error -match glob -result "*unreadable line*"
 
 test noise-short "a spectrum line with one field fails" -body {
     fit::read_spectrum [file join $cases spectrum_short.dat]

@@ -57,15 +57,10 @@ puts $handle "Iph 0 in dc 0"
 puts $handle ".end"
 close $handle
 
-# Measure the settled offset at one code
+# Measure the settled offset at one code, in mV
 proc offset_at {session vdd code} {
     puts "trim: code $code"
-    dict for {pin level} [trim::pins $code] {
-        session::command $session "alter v$pin dc=[expr {$level * $vdd}]"
-    }
-    set text [session::command $session "op"]
-    append text "\n" [session::command $session "print v(outp)-v(outn)"]
-    return [expr {1000.0 * [session::value $text "v(outp)-v(outn)"]}]
+    return [expr {1000.0 * [trim::offset $session $vdd $code]}]
 }
 
 # Read the controlled sink against the fixed one at the chosen code
