@@ -58,6 +58,17 @@ proc session::stop {session} {
     close [dict get $session log]
 }
 
+# Start a session on a deck, run body in the caller with the session in variable name, then stop
+#
+# The session is stopped whether body ends normally or with an error, which is passed on.
+proc session::with {deck log name body} {
+    upvar 1 $name session
+    set session [start $deck $log]
+    catch {uplevel 1 $body} message options
+    stop $session
+    return -options $options $message
+}
+
 # Refuse simulator output that holds a fallback or an error
 proc session::verify {text} {
     if {[regexp -nocase {transient op} $text]} {

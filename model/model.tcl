@@ -142,8 +142,7 @@ set status [catch {
         "Iph 0 in dc 0 ac 1" \
         ".options sparse"]]
     puts "model: transistors, $tr_deck"
-    set session [session::start $tr_deck [file join $folder transistors.log]]
-    set closing [catch {
+    session::with $tr_deck [file join $folder transistors.log] session {
         session::checked $session "op"
         set vin [session::value [session::checked $session "print v(in)"] "v(in)"]
         session::checked $session "let common = (v(outp) + v(outn))/2"
@@ -151,10 +150,6 @@ set status [catch {
         set tr_response [response $session transistors]
         set tr_noise [noise $session transistors 251.2meg]
         set tr_offsets [offsets $session $vdd $codes]
-    } message options]
-    session::stop $session
-    if {$closing} {
-        return -options $options $message
     }
 
     # --- fit -----------------------------------------------------------------------------
@@ -189,18 +184,13 @@ set status [catch {
         [model_lines "welkin-rx behavioural model, $corner" $root $osdi $vdd $params "Iph 0 in dc 0 ac 1"] \
         [list ".options sparse"]]]
     puts "model: model, $model_deck"
-    set session [session::start $model_deck [file join $folder model.log]]
-    set closing [catch {
+    session::with $model_deck [file join $folder model.log] session {
         session::checked $session "op"
         set model_response [response $session model]
         set model_noise [noise $session model 251.2meg]
         # the output noise over the model's whole response, for the sensitivity
         set model_wide [noise $session model_wide 20g]
         set model_offsets [offsets $session $vdd $codes]
-    } message options]
-    session::stop $session
-    if {$closing} {
-        return -options $options $message
     }
 
     # --- model: long PRBS --------------------------------------------------------------------
@@ -222,18 +212,13 @@ set status [catch {
             "Aph %id(\[0 in\]) photocurrent"] \
         [list ".model photocurrent filesource (file=\"[file join $folder prbs15.txt]\" amploffset=\[0\] amplscale=\[1\] timeoffset=0 timescale=1 timerelative=false amplstep=false)"]]]
     puts "model: long PRBS, $long_deck"
-    set session [session::start $long_deck [file join $folder long.log]]
-    set closing [catch {
+    session::with $long_deck [file join $folder long.log] session {
         session::checked $session "save v(outp) v(outn)"
         session::checked $session "tran 100p $stop 0 50p"
         session::checked $session "let vdiff = v(outp) - v(outn)"
         session::checked $session "linearize vdiff"
         session::checked $session "set wr_singlescale"
         session::checked $session "wrdata long.dat vdiff"
-    } message options]
-    session::stop $session
-    if {$closing} {
-        return -options $options $message
     }
     lassign [eye::read_waveform [file join $folder long.dat]] times values
     set long_eye [eye::measure $times $values $bits $prbs::start $prbs::ui $long_phases $long_span]

@@ -23,6 +23,16 @@ test session-alter "an altered source moves the next operating point" -body {
     format %.4f $value
 } -result 0.3000
 
+test session-with "a session given to a body is stopped after it, and its error passed on" -body {
+    set caught [catch {
+        session::with [file join $cases divider.sp] [file join $scratch with.log] session {
+            session::command $session "op"
+            error "inside"
+        }
+    } message]
+    list $caught $message [catch {session::command $session "op"}]
+} -result {1 inside 1}
+
 test session-log "the log keeps what ngspice printed" -body {
     set log [file join $scratch logged.log]
     set session [session::start [file join $cases divider.sp] $log]
