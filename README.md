@@ -80,8 +80,9 @@ The corners are tt (27 C, 1.8 V), slow_cold (ss, 1.71 V, -40 C, resistors and MI
 (ff, 1.89 V, 105 C, resistors and MIM capacitors low). The curves are in the [datasheet](doc/datasheet.md).
 `make crossings` runs every receiver bench and the core's bench once more at four crossings of those ranges (slow
 and cold with low passives, fast and hot at 1.71 V, fast and cold with high passives, slow and hot with low
-passives) and writes [doc/crossings.md](doc/crossings.md), failures included. It takes about two minutes on eight
-cores and is not part of CI.
+passives) and writes [doc/crossings.md](doc/crossings.md), failures included. It takes about three minutes on eight
+cores and is not part of CI. On the sources of commit f537e87 every row, the model's included, was met at every
+crossing.
 
 ### Behavioural model
 

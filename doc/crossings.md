@@ -8,7 +8,7 @@ slow and cold with the passives high). The rows are the sign-off's own, judged b
 below, failures included. Trim rows are over ten fixed-seed mismatch samples at each crossing. The receiver
 runs with the extracted core and the schematic of every other block, which `signoff sim` labels "on the
 schematic". The core runs extracted.
-The sources were those of commit 11ce8ae.
+The sources were those of commit f537e87.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and MIM capacitors |
 | --- | --- | --- | --- | --- |
@@ -19,7 +19,7 @@ The sources were those of commit 11ce8ae.
 
 ## Receiver
 
-`signoff sim crossings/welkin_rx.toml ac noise stab startup prbs trim --corner ss_cold_low,ff_hot_lowvdd,ff_cold_high,ss_hot_low` exited with status 0.
+`signoff sim crossings/welkin_rx.toml ac noise stab startup prbs trim model --corner ss_cold_low,ff_hot_lowvdd,ff_cold_high,ss_hot_low` exited with status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -27,8 +27,8 @@ The sources were those of commit 11ce8ae.
 | -3 dB bandwidth | at least 250 | 364.46 | MHz | ff_hot_lowvdd | 364.46 | 702.41 | met on the schematic |
 | Peaking of the transimpedance | at most 2 | 1.4453 | dB | ff_cold_high | 0.85165 | 1.4453 | met on the schematic |
 | Offset-cancellation high-pass corner | at most 1000 | 261 | kHz | ss_cold_low | 107.03 | 261 | met on the schematic |
-| Integrated input noise, 1 kHz to 250 MHz | at most 250 | 89.025 | nA | ss_hot_low | 59.625 | 89.025 | met on the schematic |
-| Integrated input noise, 1 kHz to 250 MHz (stretch) | at most 150 | 89.025 | nA | ss_hot_low | 59.625 | 89.025 | met on the schematic (stretch) |
+| Integrated input noise, 1 kHz to 250 MHz | at most 250 | 94.01 | nA | ss_hot_low | 63.59 | 94.01 | met on the schematic |
+| Integrated input noise, 1 kHz to 250 MHz (stretch) | at most 150 | 94.01 | nA | ss_hot_low | 63.59 | 94.01 | met on the schematic (stretch) |
 | Bit errors on PRBS7 at 500 Mb/s, typical corner | at most 0 | 0 |  | ss_cold_low | 0 | 0 | met on the schematic |
 | Bit errors on PRBS7 at 500 Mb/s | at most 0 | 0 |  | ss_cold_low | 0 | 0 | met on the schematic |
 | Deterministic eye height at 500 Mb/s | at least 50 | 384.55 | mV | ff_hot_lowvdd | 384.55 | 617.21 | met on the schematic |
@@ -42,6 +42,8 @@ The sources were those of commit 11ce8ae.
 | Phase margin of the offset-cancellation loop | at least 45 | 76.264 | deg | ff_cold_high | 76.264 | 83.44 | met on the schematic |
 | Residue 10 to 20 ns after a 1 ns input pulse | at most 5 | 0.060872 | % | ss_hot_low | 0.022605 | 0.060872 | met on the schematic |
 | Settling time after the supply ramp | at most 20 | 9.1489 | us | ff_hot_lowvdd | 7.8842 | 9.1489 | met on the schematic |
+| Model -3 dB bandwidth against transistors | at most 10 | 0.289 | % | ss_cold_low | 0.114 | 0.289 | met on the schematic |
+| Model sensitivity at a BER of 1e-12 (stretch) | at most 3 | 2.094 | uA OMA | ss_hot_low | 1.3146 | 2.094 | met on the schematic (stretch) |
 | Controlled return sink current over the fixed sink's, after trim, dark | at least 0.25 | 0.95 |  | ss_cold_low sample 10 | 0.95 | 1.061 | met on the schematic |
 | Output common mode after start-up, against the live operating point | at most 20 | 0.0004 | mV | ss_hot_low | 0.0002 | 0.0004 | met on the schematic |
 | Pulse response after start-up, over the live part's | at least 0.8, at most 1.25 | 1.004 |  | ff_cold_high | 1.004 | 1.0087 | met on the schematic |
@@ -49,6 +51,7 @@ The sources were those of commit 11ce8ae.
 | Offset after trim in trim LSB, dark | at least -1, at most 1 | 0.5321 |  | ff_hot_lowvdd sample 6 | -0.5294 | 0.5321 | met on the schematic |
 | Peak-to-peak output common mode over the second PRBS period | at most 100 | 17.411 | mV | ff_cold_high | 10.472 | 17.411 | met on the schematic |
 | Smallest Vds - Vdsat of the post-amplifier pair and tail, and of its copy, over the second PRBS period | at least 0 | 96.447 | mV | ss_hot_low | 96.447 | 112.67 | met on the schematic |
+| Model output offset against the transistors', worst of 13 trim codes, in the smaller LSB of the two signs | at most 1 | 0.3515 |  | ff_hot_lowvdd | 0.234 | 0.3515 | met on the schematic |
 
 ## Core
 
