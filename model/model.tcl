@@ -1,10 +1,8 @@
 #!/usr/bin/env tclsh
-# Behavioural model bench
+# Behavioural model fit and check
 #
-# Simulates the receiver's transistors at the sign-off's corner (AC, .noise and the offset at a
-# few trim codes), fits the Verilog-A model's parameters from those runs, runs the model in
-# ngspice on the same measurements and on a PRBS15 pattern, and prints the model's figures
-# beside the transistors'. The sensitivity is an estimate from the model.
+# The sensitivity is an estimate from the model alone, since the transistors' devices are silent
+# in a transient run.
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach library {session prbs eye fit trim} {
     source [file join $root lib $library.tcl]
@@ -130,7 +128,7 @@ proc model_lines {title root osdi vdd params photocurrent} {
 set status [catch {
     cd $folder
 
-    # --- transistors ---------------------------------------------------------------------
+    # simulate the transistors
     set tr_deck [deck [file join $folder transistors.sp] [list \
         "* welkin-rx transistors for the model fit, $corner" \
         ".include [file normalize $env(SIGNOFF_HEADER)]" \
@@ -152,7 +150,7 @@ set status [catch {
         set tr_offsets [offsets $session $vdd $codes]
     }
 
-    # --- fit -----------------------------------------------------------------------------
+    # fit the parameters
     set zt [expr {pow(10.0, [dict get $tr_response zt_dbohm] / 20.0)}]
     set lowpass [fit::lowpass [dict get $tr_response f3] [dict get $tr_response lp_peak_db] \
         [dict get $tr_response f6]]
@@ -179,7 +177,7 @@ set status [catch {
         [dict get $noise_fit iw] [dict get $noise_fit fc] $en $vin $vcm]
     close $handle
 
-    # --- model: response, noise and offsets ------------------------------------------------
+    # run the model through the same measurements
     set model_deck [deck [file join $folder model.sp] [concat \
         [model_lines "welkin-rx behavioural model, $corner" $root $osdi $vdd $params "Iph 0 in dc 0 ac 1"] \
         [list ".options sparse"]]]
@@ -193,7 +191,7 @@ set status [catch {
         set model_offsets [offsets $session $vdd $codes]
     }
 
-    # --- model: long PRBS --------------------------------------------------------------------
+    # run the model on PRBS15
     # PRBS15 and eight more bits, so that the last measured bit is followed by the pattern
     set bits [prbs::prbs15]
     set low [expr {$long_mean - $long_oma / 2.0}]
@@ -242,7 +240,7 @@ if {$status} {
     exit 1
 }
 
-# --- figures -------------------------------------------------------------------------------
+# print the figures
 set tr_bw [dict get $tr_response bw_mhz]
 set model_bw [dict get $model_response bw_mhz]
 set bw_error [expr {100.0 * abs($model_bw - $tr_bw) / $tr_bw}]

@@ -1,31 +1,10 @@
 // welkin-rx behavioural model
 //
-// The receiver as its small-signal equations, with the parameters that the model bench fits from
-// the transistors at one corner. The photocurrent into `in` is turned into a differential voltage:
-//
-//   u(s)    = zt * (i_in + i_n - i_ret)
-//   v_d(s)  = u(s) * wn^2 / (s^2 + s*wn/q + wn^2)          second-order low-pass (fn, q)
-//   v_p(s)  = v_d(s) * wp / (s + wp)                       offset loop's pole (fp)
-//   i_ret   = (wi / zt) / s * (v_p - vos(code) - e_n)      offset loop's integrator (fi)
-//
-// so that, well below fn, v_d / i_in = zt * s (s + wp) / (s^2 + s wp + wi wp): the offset
-// loop's high-pass, whose lift above the band grows with fi/fp. The loop holds v_d at vos(code)
-// at DC, which is the output offset against the signed trim code:
-//
-//   vos = vos0 + vlsb_pos * magnitude    with trim_s low (codes 0 to +31)
-//   vos = vos0 - vlsb_neg * magnitude    with trim_s high (codes 0 to -31)
-//   magnitude = 16*m4 + 8*m3 + 4*m2 + 2*m1 + m0
-//
-// so each sign has its own step, as the DAC's two current paths do.
-//
-// The input noise i_n is a current density iw^2 * (1 + fc/f) added where the photocurrent
-// enters. The loop's own noise e_n (density en) sits at its null, and the loop refers it to the
-// input as en * fi / (zt * f).
-//
-// What the model leaves out: the post-amplifier's limiting (it is linear), the return loop's
-// current range, supply current and supply rejection. fn and q hold the 200 fF photodiode and the
-// next stage that the fit was made with, so the input is a near-ideal virtual ground and the
-// outputs are stiff. Continuous-time only: no cross, timer, transition, idtmod or absdelay.
+// A linear, continuous-time model fitted at one corner by the model bench. It leaves out the
+// post-amplifier's limiting, the return loop's current range, supply current and supply rejection.
+// fn and q hold the 200 fF photodiode and the next stage that the fit was made with, so the input
+// is a near-ideal virtual ground and the outputs are stiff. OpenVAF computes cross, timer,
+// transition, idtmod and absdelay wrongly, so none is used.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -85,6 +64,8 @@ module welkin_rx(vdd, vss, in, outp, outn, trim_s, trim_m4, trim_m3, trim_m2, tr
         I(in, vss) <+ i_in;
 
         // output offset at the trim code
+        // Each sign has its own step, as the DAC's two current paths do:
+        //   vos = vos0 + vlsb_pos * magnitude with trim_s low, vos0 - vlsb_neg * magnitude with it high
         half = V(vdd, vss) / 2;
         magnitude = 16 * level(V(trim_m4, vss), half, vlogic) + 8 * level(V(trim_m3, vss), half, vlogic)
                   + 4 * level(V(trim_m2, vss), half, vlogic) + 2 * level(V(trim_m1, vss), half, vlogic)
@@ -92,15 +73,20 @@ module welkin_rx(vdd, vss, in, outp, outn, trim_s, trim_m4, trim_m3, trim_m2, tr
         negative = level(V(trim_s, vss), half, vlogic);
         vos = vos0 + (1 - negative) * vlsb_pos * magnitude - negative * vlsb_neg * magnitude;
 
-        // second-order low-pass: v_d''/wn^2 + v_d'/(wn q) + v_d = u
+        // second-order low-pass on u = zt * (i_in - i_ret)
+        //   v_d''/wn^2 + v_d'/(wn q) + v_d = u
         I(z) <+ V(z) - ddt(V(y)) / wn;
         I(y) <+ ddt(V(z)) / wn + V(z) / q + V(y) - (zt * i_in - V(r));
 
-        // input noise, referred through zt to where the photocurrent enters
+        // input noise, iw^2 * (1 + fc/f) where the photocurrent enters
         I(y) <+ white_noise(zt * zt * iw * iw, "input_white");
         I(y) <+ flicker_noise(zt * zt * iw * iw * fc, 1, "input_flicker");
 
-        // offset loop: a pole, then the integrator d(zt i_ret)/dt = wi (v_p - vos - e_n)
+        // offset loop, a pole and then an integrator
+        //   v_p = v_d * wp / (s + wp),  d(zt i_ret)/dt = wi * (v_p - vos - e_n)
+        // Below fn this leaves v_d / i_in = zt * s (s + wp) / (s^2 + s wp + wi wp), whose lift above
+        // the band grows with fi/fp, and holds v_d at vos at DC. The loop's noise e_n refers to the
+        // input as en * fi / (zt * f).
         I(p) <+ ddt(V(p)) / wp + V(p) - V(y);
         I(r) <+ ddt(V(r)) / wi - (V(p) - vos);
         I(r) <+ white_noise(en * en, "loop");
