@@ -66,5 +66,5 @@ prbs:
 	tclsh scripts/prbs7_pwl.tcl benches/prbs7.inc
 
 # each block's benches at the corner crossings, written to doc/crossings.md
-crossings:
+crossings: core-gds model
 	tclsh scripts/crossings.tcl doc/crossings.md

@@ -61,9 +61,6 @@ proc fit::lowpass {f3 peak_db {f6 {}}} {
             }
         }
     }
-    if {$k >= 2.0} {
-        error "fit: peaking $peak_db dB has no finite Q"
-    }
     return [dict create fn [expr {$f3 / sqrt([root $k 3.0])}] q [expr {1.0 / sqrt(2.0 - $k)}]]
 }
 
@@ -193,6 +190,87 @@ proc fit::noise {spectrum rms} {
         error "fit: the flicker and loop terms alone exceed the rms, so no white density is left"
     }
     return [dict create iw [expr {sqrt($a)}] fc [expr {$b / $a}] iloop [expr {sqrt($c)}] f1 $f1 f2 $f2]
+}
+
+# White density and f^2 rise of the input noise from the in-band rms and the whole output noise
+#
+# The in-band fit leaves the noise A + B/f + C/f^2 (a, b, c), with A set by the in-band rms. Above
+# the band the transistors' input noise rises as D f^2, which the in-band fit cannot see. The
+# model's output noise power is linear in A and D, so three model runs give its slopes:
+#   base, the output rms with (a, b, c, 0); white, with (2a, b, c, 0); rise, with (a, b, c, trial)
+# A and D then solve, over the band f1 to f2 and the whole response,
+#   A (f2 - f1) + D (f2^3 - f1^3)/3 = in_rms^2 - B ln(f2/f1) - C (1/f1 - 1/f2)
+#   A kA + D kD = out_rms^2 - (base^2 - a kA)
+# A D below zero (the model already noisier than the transistors above the band) is set to zero.
+proc fit::noise_rise {a b c f1 f2 in_rms out_rms base white rise trial} {
+    foreach {name value} [list "white density" $a "rise trial" $trial "lowest frequency" $f1 \
+            "input rms" $in_rms "output rms" $out_rms "base output rms" $base \
+            "output rms with twice the white noise" $white "output rms with the trial rise" $rise] {
+        positive $name $value
+    }
+    number "flicker term" $b
+    number "loop term" $c
+    if {$f2 <= $f1} {
+        error "fit: the band $f1 to $f2 Hz is empty"
+    }
+    set ka [expr {($white * $white - $base * $base) / $a}]
+    set kd [expr {($rise * $rise - $base * $base) / $trial}]
+    if {$ka <= 0 || $kd <= 0} {
+        error "fit: the model's output noise does not grow with its input noise"
+    }
+    set ga [expr {$f2 - $f1}]
+    set gd [expr {(pow($f2, 3) - pow($f1, 3)) / 3.0}]
+    set inside [expr {$in_rms * $in_rms - $b * log(double($f2) / $f1) - $c * (1.0 / $f1 - 1.0 / $f2)}]
+    set outside [expr {$out_rms * $out_rms - ($base * $base - $a * $ka)}]
+    set determinant [expr {$ga * $kd - $gd * $ka}]
+    if {$determinant == 0} {
+        error "fit: the white and rising noise cannot be told apart"
+    }
+    set white_term [expr {($inside * $kd - $gd * $outside) / $determinant}]
+    set rise_term [expr {($ga * $outside - $ka * $inside) / $determinant}]
+    if {$rise_term < 0} {
+        set rise_term 0.0
+        set white_term [expr {$inside / $ga}]
+    }
+    if {$white_term <= 0} {
+        error "fit: no white density is left for the in-band rms"
+    }
+    return [dict create a $white_term d $rise_term]
+}
+
+# Linear value of a figure in dB (20 log10)
+proc fit::from_db {db} {
+    number "level in dB" $db
+    return [expr {pow(10.0, $db / 20.0)}]
+}
+
+# The loop's noise at its null from its input-referred term iloop / f, en = iloop zt / fi
+proc fit::loop_noise {iloop zt fi} {
+    number "loop term" $iloop
+    positive "transimpedance" $zt
+    positive "integrator frequency" $fi
+    if {$iloop < 0} {
+        error "fit: loop term $iloop is negative"
+    }
+    return [expr {$iloop * $zt / $fi}]
+}
+
+# Model bandwidth against the transistors', as a positive percentage of theirs
+proc fit::bandwidth_error {model transistors} {
+    positive "model bandwidth" $model
+    positive "transistor bandwidth" $transistors
+    return [expr {100.0 * abs($model - $transistors) / $transistors}]
+}
+
+# The LSB that offset errors are counted in: the smaller step of the two signs
+proc fit::lsb {step_pos step_neg} {
+    number "positive step" $step_pos
+    number "negative step" $step_neg
+    set lsb [expr {min(abs($step_pos), abs($step_neg))}]
+    if {$lsb == 0} {
+        error "fit: the trim code does not move the offset"
+    }
+    return $lsb
 }
 
 # Least squares of power densities d^2 on the terms f^-n, n in terms, weighted by 1/d^2

@@ -25,7 +25,13 @@ proc session::start {deck log} {
     fconfigure $channel -buffering line -blocking 1
     set logfile [open $log w]
     set session [dict create channel $channel log $logfile]
-    command $session "set num_threads=1"
+
+    # refuse a deck that loaded with an error or an ignored model parameter
+    set loaded [command $session "set num_threads=1"]
+    if {[catch {verify $loaded} message] || [regexp -nocase {unrecognized parameter[^\n]*} $loaded message]} {
+        stop $session
+        error "session: $deck did not load cleanly: $message"
+    }
     return $session
 }
 

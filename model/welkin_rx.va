@@ -26,13 +26,14 @@ module welkin_rx(vdd, vss, in, outp, outn, trim_s, trim_m4, trim_m3, trim_m2, tr
     parameter real zt = 17e3 from (0:inf);          // midband transimpedance (Ohm)
     parameter real fn = 500e6 from (0:inf);         // low-pass natural frequency (Hz)
     parameter real q = 0.8 from (0:inf);            // low-pass quality factor
-    parameter real fi = 150e3 from (0:inf);         // offset loop's unity frequency (Hz)
+    parameter real fi = 150e3 from (0:inf);         // offset loop integrator's unity frequency (Hz)
     parameter real fp = 700e3 from (0:inf);         // offset loop's pole (Hz)
     parameter real vos0 = 0;                        // output offset at code 0 (V)
     parameter real vlsb_pos = 150e-6;               // offset step a code, trim_s low (V)
     parameter real vlsb_neg = 150e-6;               // offset step a code, trim_s high (V)
     parameter real iw = 5e-12 from [0:inf);         // white input noise density (A/sqrt(Hz))
     parameter real fc = 0 from [0:inf);             // input noise flicker corner (Hz)
+    parameter real fh = 1e15 from (0:inf);          // input noise rise corner, above it as f^2 (Hz)
     parameter real en = 0 from [0:inf);             // offset loop's noise at its null (V/sqrt(Hz))
     parameter real vin = 0.9;                       // input pin level (V)
     parameter real vcm = 0.9;                       // output common mode (V)
@@ -78,9 +79,10 @@ module welkin_rx(vdd, vss, in, outp, outn, trim_s, trim_m4, trim_m3, trim_m2, tr
         I(z) <+ V(z) - ddt(V(y)) / wn;
         I(y) <+ ddt(V(z)) / wn + V(z) / q + V(y) - (zt * i_in - V(r));
 
-        // input noise, iw^2 * (1 + fc/f) where the photocurrent enters
+        // input noise, iw^2 * (1 + fc/f + (f/fh)^2) A^2/Hz where the photocurrent enters
         I(y) <+ white_noise(zt * zt * iw * iw, "input_white");
         I(y) <+ flicker_noise(zt * zt * iw * iw * fc, 1, "input_flicker");
+        I(y) <+ flicker_noise(zt * zt * iw * iw / (fh * fh), -2, "input_rise");
 
         // offset loop, a pole and then an integrator
         //   v_p = v_d * wp / (s + wp),  d(zt i_ret)/dt = wi * (v_p - vos - e_n)

@@ -3,6 +3,7 @@
 
 Reads build/signoff/welkin_rx/spec, which `signoff run signoff/welkin_rx.toml` (or `make check`)
 leaves: the ac, prbs and stab benches' waveforms and the model bench's transistor and model runs.
+Give the run as the argument, for example "make check on commit 0123abc"; every plot names it.
 """
 import pathlib
 import sys
@@ -29,7 +30,8 @@ def read_columns(path):
 
 
 def finish(figure, axes, name, xlabel, ylabel, title, legend=True, grid="major"):
-    """Label, grid and save one plot as doc/img/NAME.png."""
+    """Label, grid and save one plot as doc/img/NAME.png, with the run that made it."""
+    figure.text(0.99, 0.01, f"run: {RUN_LABEL}", fontsize=6, color="0.4", ha="right", va="bottom")
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.grid(True, which=grid, alpha=0.3)
@@ -142,6 +144,9 @@ def model_eye(corner):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2 or not sys.argv[1].strip():
+        sys.exit('usage: python3 scripts/plot_datasheet.py "make check on commit HASH"')
+    RUN_LABEL = sys.argv[1].strip()
     OUT.mkdir(parents=True, exist_ok=True)
     print("plot: transimpedance")
     transimpedance()

@@ -186,6 +186,93 @@ test noise-too-much "an rms below the low-frequency terms fails" -body {
     fit::noise $spectrum 1e-9
 } -returnCodes error -match glob -result "*no white density*"
 
+test noise-not-rising "spectrum frequencies that do not rise fail" -body {
+    fit::noise {1e3 1e-12 1e3 1e-12 1e4 1e-12} 1e-9
+} -returnCodes error -match glob -result "*do not rise*"
+
+test noise-two-points "a spectrum of two points is too short for three terms" -body {
+    fit::noise {1e3 1e-12 1e4 1e-12} 1e-9
+} -returnCodes error -match glob -result "*at least three*"
+
+test noise-one-point "a spectrum file of one point fails" -body {
+    fit::read_spectrum [file join $cases spectrum_one.dat]
+} -returnCodes error -match glob -result "*fewer than two*"
+
+test highpass-beyond "a lift beyond a loop with one pole fails" -body {
+    fit::highpass 150e3 80.0
+} -returnCodes error -match glob -result "*beyond*"
+
+# Noise rise above the band, from output rms values made by a linear model of known slopes
+proc rise_case {a_true d_true a_base} {
+    set b 2.4e-18
+    set c 7.2e-19
+    set f1 1e3
+    set f2 2.5118864e8
+    set ka 1.6e17
+    set kd 1.0e35
+    set bc 1e-8
+    set trial 1e-41
+    set in [expr {sqrt($a_true * ($f2 - $f1) + $d_true * (pow($f2, 3) - pow($f1, 3)) / 3.0
+        + $b * log($f2 / $f1) + $c * (1.0 / $f1 - 1.0 / $f2))}]
+    set out [expr {sqrt($bc + $a_true * $ka + $d_true * $kd)}]
+    set base [expr {sqrt($bc + $a_base * $ka)}]
+    set white [expr {sqrt($bc + 2.0 * $a_base * $ka)}]
+    set rise [expr {sqrt($bc + $a_base * $ka + $trial * $kd)}]
+    set result [fit::noise_rise $a_base $b $c $f1 $f2 $in $out $base $white $rise $trial]
+    format "%.4g %.4g" [dict get $result a] [dict get $result d]
+}
+
+test rise-known "white density and rise come back from the in-band and whole-response rms" -body {
+    rise_case 2.0e-23 5.0e-41 2.2e-23
+} -result {2e-23 5e-41}
+
+test rise-none "a model already noisier above the band gets no rise, and the in-band white" -body {
+    # with d = 0 the solve is exact too; a negative d is clipped to 0
+    list [rise_case 2.0e-23 0 2.0e-23] [lindex [rise_case 2.0e-23 -1e-41 2.0e-23] 1]
+} -result {{2e-23 0} 0}
+
+test rise-flat "an output that does not grow with the input noise fails" -body {
+    fit::noise_rise 2e-23 0 0 1e3 2.5e8 7e-8 2e-3 1.7e-3 1.7e-3 1.8e-3 1e-41
+} -returnCodes error -match glob -result "*does not grow*"
+
+test rise-garbled "an output rms that is no number fails" -body {
+    fit::noise_rise 2e-23 0 0 1e3 2.5e8 7e-8 x 1.7e-3 2e-3 1.8e-3 1e-41
+} -returnCodes error -match glob -result "*not a finite number*"
+
+# Conversions
+test from-db "80 dB is 10000 and 6.0206 dB is 2" -body {
+    format "%.1f %.4f" [fit::from_db 80] [fit::from_db 6.0206]
+} -result {10000.0 2.0000}
+
+test loop-noise "the loop's noise at its null is iloop zt / fi" -body {
+    # 0.85 nA at 1 kHz refers 850 fA Hz; times 17 kOhm over 190 kHz
+    format %.4g [fit::loop_noise 8.5e-7 17e3 190e3]
+} -result 7.605e-08
+
+test loop-noise-negative "a negative loop term fails" -body {
+    fit::loop_noise -1e-7 17e3 190e3
+} -returnCodes error -match glob -result "*negative*"
+
+test bandwidth-error "the error is a share of the transistors' bandwidth, in both orders" -body {
+    list [format %.4f [fit::bandwidth_error 110 100]] [format %.4f [fit::bandwidth_error 100 110]]
+} -result {10.0000 9.0909}
+
+test bandwidth-error-garbled "a bandwidth that is no number fails" -body {
+    fit::bandwidth_error 460 {}
+} -returnCodes error -match glob -result "*not a finite number*"
+
+test lsb-smaller "the LSB is the smaller step, whatever its side or sign" -body {
+    list [fit::lsb 0.15 -0.17] [fit::lsb -0.17 0.15] [fit::lsb -0.15 0.17]
+} -result {0.15 0.15 0.15}
+
+test lsb-zero "a zero step fails" -body {
+    fit::lsb 0.0 0.15
+} -returnCodes error -match glob -result "*does not move*"
+
+test least-squares-singular "two equal columns cannot be told apart" -body {
+    fit::least_squares {{1 1} {2 2} {3 3}} {1 2 3}
+} -returnCodes error -match glob -result "*told apart*"
+
 # Offset against code
 proc refit_trim {offset pos neg codes} {
     set offsets {}
@@ -228,6 +315,10 @@ test trim-line-garbled "an offset that is no number fails" -body {
 test worst-error "the worst distance is counted in steps, either order" -body {
     list [fit::worst_error {0.1 0.5 0.2} {0.1 0.2 0.2} 0.15] [fit::worst_error {0.1 0.2 0.2} {0.1 0.5 0.2} -0.15]
 } -result {2.0 2.0}
+
+test worst-error-count "model and transistor offsets of unequal count fail" -body {
+    fit::worst_error {0.1 0.2} {0.1 0.2 0.3} 0.15
+} -returnCodes error -match glob -result "*model offsets against*"
 
 test worst-error-zero-step "a zero step fails" -body {
     fit::worst_error {0.1} {0.1} 0

@@ -33,6 +33,10 @@ test session-with "a session given to a body is stopped after it, and its error 
     list $caught $message [catch {session::command $session "op"}]
 } -result {1 inside 1}
 
+test session-unknown-parameter "a deck whose model card names an unknown parameter fails to start" -body {
+    session::start [file join $cases unknown_parameter.sp] [file join $scratch unknown.log]
+} -returnCodes error -match glob -result "*unrecognized parameter (speling)*"
+
 test session-log "the log keeps what ngspice printed" -body {
     set log [file join $scratch logged.log]
     set session [session::start [file join $cases divider.sp] $log]
