@@ -90,10 +90,10 @@ def input_noise():
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for number, corner in enumerate(CORNERS):
         colour = f"C{number}"
-        frequency, density = read_columns(RUN / "model" / corner / "transistors_noise.dat")
+        frequency, density = read_columns(RUN / "model" / corner / "transistors_wide_noise.dat")
         axes.loglog(frequency, [d * 1e12 for d in density], color=colour,
                     label=f"{corner}, extracted core")
-        frequency, density = read_columns(RUN / "model" / corner / "model_noise.dat")
+        frequency, density = read_columns(RUN / "model" / corner / "model_wide_noise.dat")
         axes.loglog(frequency, [d * 1e12 for d in density], color=colour, linestyle="--",
                     linewidth=0.9, label=f"{corner}, model")
     axes.set_ylim(2, 2000)

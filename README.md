@@ -36,7 +36,7 @@ Light drives current into `in`, so the main TIA output falls and `outp` rises ab
 
 The figures below come from the extracted layout of the core and the schematic of every other block (transistors
 with estimated wire loads), except the rows marked as the model's. They were made by `make check` on the sources
-of commit a025063, whose verdict was SIGNOFF PASS for both the receiver and the core. `signoff` labels the receiver's rows "on the schematic" because three of its four blocks are schematics, but
+of commit deb20a1, whose verdict was SIGNOFF PASS for both the receiver and the core. `signoff` labels the receiver's rows "on the schematic" because three of its four blocks are schematics, but
 the core in those runs is Magic's extraction. Where a bench prints a figure at two operating points (dark and a
 20 uA mean), the worse one is given. Offset figures are over ten fixed-seed mismatch samples a corner.
 
@@ -67,8 +67,8 @@ the core in those runs is Magic's extraction. Where a bench prints a figure at t
 | Post-amplifier pair and tail Vds - Vdsat over the PRBS, smallest (own row) | above 0 mV | 136 | 117 | 83 |
 | Core bandwidth, core alone, extracted (core configuration) | at least 250 MHz | 498 | 618 | 398 |
 | Model -3 dB bandwidth against transistors, dark | at most 10 % | 0.175 | 0.189 | 0.136 |
-| Model sensitivity at a BER of 1e-12 (stretch; model estimate) | at most 3 uA OMA | 1.68 | 1.67 | 1.75 |
-| Model offset against transistors, worst of 13 trim codes (own row) | at most 1 LSB | 0.31 | 0.23 | 0.39 |
+| Model sensitivity at a BER of 1e-12 (stretch; model estimate) | at most 3 uA OMA | 2.57 | 2.48 | 2.66 |
+| Model offset against transistors, worst of 17 trim codes (own row) | at most 1 LSB | 0.31 | 0.23 | 0.38 |
 
 The noise band ends at 251 MHz because ngspice integrates only up to the last point of its frequency grid, and at
 20 points a decade from 1 kHz the first point past 250 MHz is 251 MHz. The model's bandwidth error is small by
@@ -88,7 +88,7 @@ crossing.
 
 `model/welkin_rx.va` is a Verilog-A model of the receiver with its pins. The model bench fits it at each corner
 from the transistors (extracted core, dark, code 0, no mismatch) and then runs it in ngspice. From the same
-`make check` on commit a025063:
+`make check` on commit deb20a1:
 
 | Figure | Source | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
@@ -102,14 +102,16 @@ from the transistors (extracted core, dark, code 0, no mismatch) and then runs i
 | | model | 160.9 | 203.4 | 117.8 |
 | Input noise, 1 kHz to 251 MHz, nA rms | transistors | 75.5 | 63.3 | 89.1 |
 | | model | 75.1 | 62.8 | 89.1 |
-| PRBS15 eye at 2 uA OMA, mV | model | 28.8 | 36.3 | 20.9 |
-| Output noise over the whole response, mV rms | model | 1.72 | 2.15 | 1.30 |
-| Sensitivity at a BER of 1e-12, uA OMA | model estimate | 1.68 | 1.67 | 1.75 |
+| Output noise, 1 kHz to 20 GHz, mV rms | transistors | 2.62 | 3.21 | 1.98 |
+| | model | 2.62 | 3.21 | 1.98 |
+| PRBS15 eye from 0 to 2 uA, mV | model | 28.8 | 36.3 | 20.9 |
+| Sensitivity at a BER of 1e-12, uA OMA | model estimate | 2.57 | 2.48 | 2.66 |
 
 The transistors' figures here are dark (the results table above takes the worse of dark and a 20 uA mean). The
-sensitivity is an estimate from the model alone: the PRBS15 eye gives the opening per microampere of modulation,
-the model's `.noise` gives the output noise, and the sensitivity is the modulation at which half the opening is
-7.03 times the noise. The [datasheet](doc/datasheet.md) says how to use the model and what it leaves out.
+model's input noise is fitted so that both noise figures are the transistors'. The sensitivity is an estimate
+from the model alone: the PRBS15 eye gives the opening per microampere of modulation, the model's `.noise` gives
+the output noise over its whole response, and the sensitivity is the modulation at which half the opening is
+7.03 times the noise. It leaves out the photodiode's shot noise. The [datasheet](doc/datasheet.md) says how to use the model and what it leaves out.
 
 ## Using it
 
@@ -209,7 +211,7 @@ their own drains, and LVS catches it.
 | Fault | Patch | Caught by |
 | --- | --- | --- |
 | The post-amplifier inputs exchanged in the top cell | `tests/faults/swapped_postamp_inputs.patch` | `function_typical` (bit errors on PRBS7) |
-| Four of bit 3's eight unit sinks wired to bit 2, so bit 2 weighs 12 units and bit 3 four | `tests/faults/dac_bit3_units_on_bit2.patch` | `model_offset_agreement`: the model's offset against code, two straight halves, misses the transistors' by 4.3 to 4.7 LSB |
+| Four of bit 3's eight unit sinks wired to bit 2, so bit 2 weighs 8 units and bit 3 four, and codes 4 and 8 trade places | `tests/faults/dac_bit3_units_on_bit2.patch` | `model_offset_agreement`: the model's offset against code, two straight halves, misses the transistors' by 4.0 to 4.3 LSB |
 | The gates of the main side's NC devices wired to their own drains | `tests/faults/nc_gate_on_own_drain.patch` | LVS of the drawn core |
 
 ## Layout of the project

@@ -6,8 +6,8 @@ Verilog-A model for link simulation. The limits and the figures of every row are
 README; this page adds the curves, the conditions behind them and how to use the model.
 
 Every figure on this page comes from one run: `make check` (`signoff run signoff/welkin_rx.toml`, SIGNOFF PASS)
-on the sources of commit a025063. The plots were made from that run's waveforms by
-`python3 scripts/plot_datasheet.py`. In those runs the core (both TIAs, the dummy and the negative-capacitance
+on the sources of commit deb20a1. The plots were made from that run's waveforms by
+`python3 scripts/plot_datasheet.py "make check on commit deb20a1"`, and each names that run in its corner. In those runs the core (both TIAs, the dummy and the negative-capacitance
 cell) is its extracted layout and every other block is its schematic; curves marked "model" are the Verilog-A
 model fitted at that corner. The corners are tt (27 C, 1.8 V), slow_cold (ss, -40 C, 1.71 V, resistors and MIM
 capacitors high) and fast_hot (ff, 105 C, 1.89 V, resistors and MIM capacitors low).
@@ -36,22 +36,24 @@ a differential stage like the post-amplifier itself, whose common mode follows t
 ![Differential transimpedance at the three corners, dark; extracted core (solid) and model (dashed)](img/transimpedance.png)
 
 Solid: the `ac` bench, dark, extracted core. Dashed: the model fitted at the same corner (the model bench).
-The midband transimpedance is 84.6, 86.8 and 81.5 dBOhm at tt, slow_cold and fast_hot, flat from about 2 MHz
-to 300 MHz. The offset-cancellation loop sets the high-pass corner between 118 and 245 kHz and lifts the response
+The midband transimpedance is 84.6, 86.8 and 81.5 dBOhm at tt, slow_cold and fast_hot, and it stays within
+0.7 dB of its 10 MHz value from 2 MHz to 200 MHz at every corner. The offset-cancellation loop sets the high-pass corner between 118 and 245 kHz and lifts the response
 by about 1 dB near 700 kHz. Peaking is judged over the whole sweep, so that lift counts; it is largest at
 slow_cold (1.35 dB at the 20 uA mean). From 100 kHz to the -3 dB point the model lies within 0.35 dB of the
 transistors at tt and fast_hot and within 0.7 dB at slow_cold; on the high-pass skirt below 100 kHz it is within
-1.3 dB, and above 1 GHz it falls faster, having only its two poles there.
+1.4 dB, and above 1 GHz it falls faster, having only its two poles there.
 
 ## Noise
 
 ![Input-referred noise density at the three corners, dark; extracted core (solid) and model (dashed)](img/input_noise.png)
 
 Solid: the input-referred density of the extracted core's receiver, from the model bench's `.noise` run of the
-transistors (dark, code 0). Dashed: the model. Above 1 MHz the density is 3.5 to 5.7 pA/rtHz over the corners and rises a
-little near 250 MHz. Below the high-pass corner the offset loop holds the output at its null, so its own noise
-refers to the input as a density that falls as 1/f. Integrated from 1 kHz to 251 MHz (the `noise` bench, worse of
-dark and a 20 uA mean) the input noise is 78.9, 65.6 and 94.3 nA rms.
+transistors from 1 kHz to 20 GHz (dark, code 0). Dashed: the model. From 1 MHz to 251 MHz the density is 3.5 to 5.7 pA/rtHz over the
+corners, and it starts to rise near the top of the band (7.5 to 9.5 pA/rtHz at 1 GHz), as the amplifier's
+voltage noise drives the input capacitance. Below the high-pass corner the offset loop holds the output at its
+null, so its own noise refers to the input as a density that falls as 1/f. Integrated from 1 kHz to 251 MHz (the
+`noise` bench, worse of dark and a 20 uA mean) the input noise is 78.9, 65.6 and 94.3 nA rms. Over its whole
+response, 1 kHz to 20 GHz, the output noise is 2.62, 3.21 and 1.98 mV rms dark.
 
 ## Pulse response
 
@@ -84,7 +86,7 @@ smallest Vds minus Vdsat of the pair and tail, and of the copy, over the pattern
 
 ![Output offset against signed trim code at the three corners, dark, no mismatch; extracted core (dots) and model (lines)](img/offset_trim.png)
 
-Dots: the output offset of the extracted core's receiver at 13 codes, from the model bench's operating points
+Dots: the output offset of the extracted core's receiver at 17 codes, from the model bench's operating points
 (dark, no mismatch). Lines: the model at the same codes. The trim code is sign-magnitude, six bits in all. One
 LSB moves the output offset by 0.11 to 0.17 mV, so codes of +31 and -31 reach 3.5 to 5.3 mV either way over the
 corners and mismatch samples (`trim` bench), against an untrimmed offset sigma of 0.62 to 0.64 mV. The two signs
@@ -106,12 +108,16 @@ holds the receiver's small-signal equations:
   high-pass corner and the lift above it;
 - the output offset at the trim code, `vos0` plus `vlsb_pos` a code with `trim_s` low and `vlsb_neg` a code with
   it high, held by the loop as the receiver's is;
-- the input noise as a white density `iw` with a flicker corner `fc`, and the loop's own noise `en` at its null.
+- the input noise as a white density `iw` with a flicker corner `fc` and a corner `fh` above which it rises as
+  f², and the loop's own noise `en` at its null.
 
-It is continuous-time and linear. It leaves out the post-amplifier's limiting, the return loop's current range,
-supply current and supply rejection. The low-pass is fitted with the 200 fF photodiode on `in` and the next
-stage on the outputs, so its input is a near-ideal virtual ground at `vin`, its outputs are stiff about `vcm`,
-and it should be driven and loaded as on this page.
+It is continuous-time and linear, and it is fitted dark. It leaves out the post-amplifier's limiting, the
+return loop's current range, any change with the mean photocurrent (at a 20 uA mean the transistors' high-pass
+corner is about 25 % higher and their lift 1.31 dB instead of 1.08 dB at tt), the photodiode's shot noise and
+any avalanche excess noise, supply current and supply rejection. The low-pass is fitted with the 200 fF
+photodiode on `in` and the next stage on the outputs, so its input is a near-ideal virtual ground at `vin`, its
+outputs are stiff about `vcm`, and it should be driven and loaded as on this page. Every trim pin must be driven,
+because the pins have no DC path in the model (nor in the receiver).
 
 To use it, compile it with `make model` (OpenVAF writes `build/model/welkin_rx.osdi`), load it in ngspice with
 `pre_osdi build/model/welkin_rx.osdi` in a `.control` block, and place it as an N device:
@@ -129,35 +135,42 @@ The model bench writes the `.model welkin_rx_fit` card for its corner into its r
 | zt | midband transimpedance, kOhm | 16.92 | 21.95 | 11.90 |
 | fn | low-pass natural frequency, MHz | 440.4 | 481.5 | 502.0 |
 | q | low-pass quality factor | 0.742 | 0.891 | 0.543 |
-| fi | offset loop unity frequency, kHz | 192.6 | 246.3 | 137.0 |
+| fi | offset loop integrator's unity frequency, kHz | 192.6 | 246.3 | 137.0 |
 | fp | offset loop pole, kHz | 929 | 1099 | 805 |
-| vos0 | output offset at code 0, mV | -0.836 | -0.670 | -1.148 |
-| vlsb_pos, vlsb_neg | offset step a code, mV | 0.1474, 0.1498 | 0.1272, 0.1249 | 0.1654, 0.1713 |
-| iw | white input noise, pA/rtHz | 4.49 | 3.77 | 5.28 |
-| fc | input noise flicker corner, kHz | 118.9 | 109.7 | 123.2 |
+| vos0 | output offset at code 0, mV | -0.836 | -0.671 | -1.149 |
+| vlsb_pos, vlsb_neg | offset step a code, mV | 0.1476, 0.1501 | 0.1273, 0.1251 | 0.1655, 0.1715 |
+| iw | white input noise, pA/rtHz | 4.10 | 3.53 | 4.95 |
+| fc | input noise flicker corner, kHz | 142.4 | 125.3 | 140.5 |
+| fh | input noise rise corner, MHz | 326 | 384 | 387 |
 | en | offset loop noise at its null, nV/rtHz | 68.6 | 56.9 | 81.9 |
 | vin, vcm | input level and output common mode, V | 0.871, 0.871 | 0.837, 0.834 | 0.902, 0.910 |
 
 How each is fitted, all from the transistors at the same corner, dark, code 0 and without mismatch: `zt` is the
 magnitude at 10 MHz; `fn` and `q` are solved from the -3 dB frequency and the peak above 10 MHz (or the -6 dB
 frequency when there is no peak, as at fast_hot); `fi` and `fp` from the lower -3 dB frequency and the lift
-below 10 MHz; the three noise terms by least squares on the relative error of the input-referred density, with
-the white density then set so that the rms from 1 kHz to 251 MHz is the transistors'; the offset terms by least
-squares on the offsets at 13 codes. Below the high-pass corner the loop's noise hides the flicker noise, so `fc`
-is only loosely set by the fit. The model bench then runs the model through the same measurements; its bandwidth
-is within 0.19 % of the transistors' and its offset within 0.39 LSB at every code.
+below 10 MHz; the offset terms by least squares on the offsets at 17 codes. The flicker and loop noise are fitted
+by least squares on the relative error of the input-referred density up to 251 MHz. The white density and the
+rise corner are then set together, from three runs of the model, so that the input rms from 1 kHz to 251 MHz and
+the output rms over the whole response (1 kHz to 20 GHz) are both the transistors'. Because the model's response
+falls faster than the transistors' above 1 GHz, its input noise rises faster there (14.7 against 8.8 pA/rtHz at
+1.1 GHz at tt) to carry the same output noise. Below the high-pass corner the loop's noise hides the flicker
+noise, so `fc` is only loosely set by the fit. The model bench then runs the model through the same
+measurements. Its bandwidth is within 0.19 % of the transistors' and its offset within 0.39 LSB at every code.
 
 ![Model eye on PRBS15 at 2 uA OMA, tt](img/model_eye_tt.png)
 
-The model bench also runs the model on one whole period of PRBS15 (32767 bits, 65.5 us) at 500 Mb/s, from a
-20 uA mean with 2 uA of optical modulation amplitude and 100 ps edges. The eye folds every bit after the first
-20. Its opening is 28.8 mV at tt (14.4 mV per uA, against 16.9 mV per uA of midband gain). The rest goes to
-intersymbol interference and to the high-pass's baseline wander on PRBS15's runs of up to 15 equal bits; the
-run does not separate the two.
+The model bench also runs the model on one whole period of PRBS15 (32767 bits, 65.5 us) at 500 Mb/s, from 0 to
+2 uA of photocurrent (2 uA of optical modulation amplitude) with 100 ps edges. The plot folds every bit after the
+first 20, and the opening is measured over every bit. It is 28.8 mV at tt (14.4 mV per uA, against 16.9 mV per
+uA of midband gain). The rest goes to intersymbol interference and to the high-pass's baseline wander on
+PRBS15's runs of up to 15 equal bits; the run does not separate the two.
+
 The sensitivity estimate takes that opening per microampere and the model's output noise over its whole
-response (1.72 mV rms at tt): the modulation at which half the opening is 7.03 times the noise (a BER of 1e-12)
-is 1.68, 1.67 and 1.75 uA OMA at tt, slow_cold and fast_hot. It is an estimate from a linear model; the
-transistors' noise is not simulated in transient.
+response (2.62 mV rms at tt, the transistors' own figure by the fit). The modulation at which half the opening is
+7.03 times the noise (a BER of 1e-12) is 2.57, 2.48 and 2.66 uA OMA at tt, slow_cold and fast_hot. It is an
+estimate from a linear model, because the transistors' noise is not simulated in transient. It counts all the
+output noise up to 20 GHz, which a limiting amplifier of lower bandwidth would partly filter, and it leaves out
+the photodiode's shot noise.
 
 ## Drawn core
 

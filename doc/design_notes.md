@@ -61,3 +61,4 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | A noise fit of white density and flicker corner alone, read from the density at 10 kHz against 10 MHz, gave a corner of 4.5 MHz (model bench, tt) | Below the high-pass corner the input-referred density falls as 1/f, not 1/sqrt(f): it is the loop's own noise at its null, referred to the input through the high-pass, not flicker noise | The loop's noise is a term of its own (`en`, at the loop's null). The white, flicker and loop terms are fitted by least squares on the whole spectrum |
 | One straight line through the offsets at 13 codes left 0.63 LSB at fast_hot (model bench) | The DAC's two signs run through separate mirrors, whose steps differ by about 4 % | The model has a step for each sign, which leaves 0.39 LSB |
 | The model's PRBS15 run took 2.5 minutes for 65.5 us (scratch deck, tt) | Evaluating a PWL source of 65 thousand points took most of each time step: a tenth of the pattern took 6.0 s, against 1.3 s with a pulse source of the same rate | The pattern is read by ngspice's file source, and the run takes about 13 s |
+| The model's sensitivity read 1.68 uA OMA at tt, from an output noise of 1.72 mV rms over its whole response against the transistors' 2.62 mV (scratch `.noise` of the transistors to 20 GHz, tt) | The transistors' input noise rises above the band (5.0 pA/rtHz at 251 MHz, 8.3 at 1 GHz) and their response falls more slowly than the model's two poles, while the noise fit matched only the rms up to 251 MHz | The input noise gains a term rising as f^2 above a corner `fh`. It is set, with the white density, so that both the in-band input rms and the whole-response output rms are the transistors'. The sensitivity became 2.57 uA at tt |
