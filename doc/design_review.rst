@@ -170,3 +170,52 @@ changed.
      - The PRBS bench prints the smallest Vds minus Vdsat of the pair and tail, and of the copy, over the second
        period, and two own rows judge it and the common mode.
      - ``output_common_mode`` and ``postamp_saturation``
+
+Review of the behavioural model
+-------------------------------
+
+The model, its bench, its fault and its datasheet (commit f537e87) were read apart from their design, against the
+sign-off run of commit a025063, with one model bench run, scratch noise decks of the transistors to 20 GHz, and
+41 changed copies of the fit library run against its tests. Each case below was then fixed and the sign-off run
+again (commit deb20a1). No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The sensitivity was optimistic. The model's output noise over its whole response was 1.72 mV rms at tt
+       against the transistors' 2.62 mV, because their input noise rises above the band and their response falls
+       more slowly than the model's, while the fit matched only the rms up to 251 MHz. With the transistors'
+       noise the sensitivity would have been about 2.6 uA instead of 1.7 uA.
+     - serious
+     - The model's input noise rises as f^2 above a fitted corner, set with the white density so that the
+       in-band input rms and the whole-response output rms are both the transistors'. The bench prints both
+       output noise figures.
+     - ``model`` ``out_rms_mv`` against ``tr_out_rms_mv``, and ``sensitivity``
+   * - The sensitivity's conditions were overstated. The PRBS15 ran from a 20 uA mean although the model is
+       fitted dark, and the photodiode's shot noise and the model's other omissions were not listed.
+     - moderate
+     - The pattern runs from 0 to 2 uA, and the datasheet lists the dark fit, the change of the high-pass with
+       the mean, the shot noise and every other omission.
+     - datasheet, Behavioural model
+   * - The planted DAC fault said that bit 2 then weighs 12 units. It weighs 8 and bit 3 weighs 4, so the two
+       bits trade places.
+     - minor
+     - The patch's header and the README give the weights it makes.
+     - ``dac_bit3_units_on_bit2``
+   * - The model's offset row read only single-bit codes and full scale, so a fault that shows only with several
+       bits on would pass it, and the row measures the DAC's departure from two straight halves rather than the
+       model.
+     - moderate
+     - Codes 15 and 23 of both signs were added, and the row's reason says what it measures.
+     - ``model_offset_agreement``
+   * - A model card with a misspelled parameter only warned, and the bench's own conversions (the LSB, the
+       bandwidth error, the loop noise, dB) had no tests.
+     - minor
+     - A session refuses a deck that loads with an error or an ignored model parameter, and the conversions
+       are fit functions with known-answer and bad-input tests.
+     - ``tests/session.test`` and ``tests/fit.test``
