@@ -40,6 +40,12 @@ xdownp outp vss vss sky130_fd_pr__res_high_po w=2.85 l=10.9
 xupn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=8.0
 xdownn outn vss vss sky130_fd_pr__res_high_po w=2.85 l=10.9
 
+* output noise filter
+* About 200 fF across the outputs puts a pole near 1 GHz. Above the band the input noise rises and the response
+* falls slowly, so without it most of the output noise lay above 250 MHz. It takes the tt bandwidth from 460 to
+* 380 MHz and the output noise over the whole response from 2.62 to 1.92 mV rms.
+xfilter outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * wire estimate
 Cwirep outp vss 20f
 * wire estimate
