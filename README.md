@@ -36,38 +36,38 @@ Light drives current into `in`, so the main TIA output falls and `outp` rises ab
 
 The figures below come from the extracted layout of the core and the schematic of every other block (transistors
 with estimated wire loads), except the rows marked as the model's. They were made by `make check` on the sources
-of commit deb20a1, whose verdict was SIGNOFF PASS for both the receiver and the core. `signoff` labels the receiver's rows "on the schematic" because three of its four blocks are schematics, but
+of commit b83e789, whose verdict was SIGNOFF PASS for both the receiver and the core. `signoff` labels the receiver's rows "on the schematic" because three of its four blocks are schematics, but
 the core in those runs is Magic's extraction. Where a bench prints a figure at two operating points (dark and a
 20 uA mean), the worse one is given. Offset figures are over ten fixed-seed mismatch samples a corner.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
 | Differential transimpedance at 10 MHz | at least 68 dBOhm | 84.6 | 86.8 | 81.5 |
-| -3 dB bandwidth | at least 250 MHz | 460 | 576 | 362 |
-| Peaking over the whole sweep | at most 2 dB | 1.31 | 1.35 | 1.16 |
+| -3 dB bandwidth | at least 250 MHz | 380 | 428 | 329 |
+| Peaking over the whole sweep | at most 2 dB | 1.32 | 1.36 | 1.17 |
 | Offset-cancellation high-pass corner | at most 1000 kHz | 201 | 245 | 155 |
-| Input noise, 1 kHz to 251 MHz | at most 250 nA (150 nA stretch) | 78.9 | 65.6 | 94.3 |
+| Input noise, 1 kHz to 251 MHz | at most 250 nA (150 nA stretch) | 79.0 | 65.9 | 94.4 |
 | Bit errors, PRBS7 at 500 Mb/s | 0 | 0 | 0 | 0 |
-| Eye height | at least 50 mV | 528 | 551 | 424 |
+| Eye height | at least 50 mV | 527 | 550 | 424 |
 | Eye width | at least 0.6 UI | 0.985 | 0.985 | 0.985 |
 | Supply power | at most 20 mW at tt | 10.1 | | |
-| Offset after trim, worst sample | within 3 mV | -0.087 | -0.066 | 0.084 |
-| Untrimmed offset sigma over trim reach | at most 0.25 | 0.142 | 0.173 | 0.123 |
-| Offset sigma before and after trim | reported | 0.63, 0.060 mV | 0.64, 0.043 mV | 0.62, 0.043 mV |
-| TIA loop phase margin | at least 45 deg | 76.3 | 66.6 | 82.9 |
+| Offset after trim, worst sample | within 3 mV | 0.085 | 0.062 | 0.085 |
+| Untrimmed offset sigma over trim reach | at most 0.25 | 0.130 | 0.164 | 0.111 |
+| Offset sigma before and after trim | reported | 0.54, 0.040 mV | 0.56, 0.027 mV | 0.54, 0.053 mV |
+| TIA loop phase margin | at least 45 deg | 76.5 | 67.1 | 82.9 |
 | Offset loop phase margin | at least 45 deg | 78.1 | 76.8 | 80.1 |
-| Residue 10 to 20 ns after a 1 ns pulse | at most 5 % | 0.049 | 0.022 | 0.063 |
+| Residue 10 to 20 ns after a 1 ns pulse | at most 5 % | 0.057 | 0.027 | 0.069 |
 | Settling after the supply ramp | at most 20 us | 8.03 | 8.97 | 8.41 |
-| Controlled over fixed return sink current after trim (own row) | at least 0.25 | 0.957 | 0.961 | 0.948 |
+| Controlled over fixed return sink current after trim (own row) | at least 0.25 | 0.922 | 0.927 | 0.919 |
 | Output common mode after start-up against the live state (own row) | at most 20 mV | 0.0004 | 0.0001 | 0.0002 |
-| Pulse response after start-up over the live one (own row) | 0.8 to 1.25 | 1.004 | 1.003 | 1.005 |
-| Null shift of one trim LSB, worst sample (own row) | at most 0.25 mV | 0.154 | 0.136 | 0.171 |
-| Offset after trim in trim LSB, worst sample (own row) | within 1 | -0.65 | -0.54 | 0.56 |
-| Output common mode peak-to-peak over the PRBS (own row) | at most 100 mV | 14.6 | 21.6 | 10.6 |
-| Post-amplifier pair and tail Vds - Vdsat over the PRBS, smallest (own row) | above 0 mV | 136 | 117 | 83 |
-| Core bandwidth, core alone, extracted (core configuration) | at least 250 MHz | 498 | 618 | 398 |
-| Model -3 dB bandwidth against transistors, dark | at most 10 % | 0.175 | 0.189 | 0.136 |
-| Model sensitivity at a BER of 1e-12 (stretch; model estimate) | at most 3 uA OMA | 2.57 | 2.48 | 2.66 |
+| Pulse response after start-up over the live one (own row) | 0.8 to 1.25 | 1.001 | 0.999 | 1.001 |
+| Null shift of one trim LSB, worst sample (own row) | at most 0.25 mV | 0.153 | 0.128 | 0.171 |
+| Offset after trim in trim LSB, worst sample (own row) | within 1 | 0.58 | 0.51 | 0.50 |
+| Output common mode peak-to-peak over the PRBS (own row) | at most 100 mV | 14.8 | 21.2 | 10.6 |
+| Post-amplifier pair and tail Vds - Vdsat over the PRBS, smallest (own row) | above 0 mV | 139 | 117 | 84 |
+| Core bandwidth, core alone, extracted (core configuration) | at least 250 MHz | 493 | 603 | 397 |
+| Model -3 dB bandwidth against transistors, dark | at most 10 % | 0.214 | 0.255 | 0.130 |
+| Model sensitivity at a BER of 1e-12 (stretch; model estimate) | at most 3 uA OMA | 1.87 | 1.75 | 1.99 |
 | Model offset against transistors, worst of 17 trim codes (own row) | at most 1 LSB | 0.31 | 0.23 | 0.38 |
 
 The noise band ends at 251 MHz because ngspice integrates only up to the last point of its frequency grid, and at
@@ -81,31 +81,31 @@ The corners are tt (27 C, 1.8 V), slow_cold (ss, 1.71 V, -40 C, resistors and MI
 `make crossings` runs every receiver bench and the core's bench once more at four crossings of those ranges (slow
 and cold with low passives, fast and hot at 1.71 V, fast and cold with high passives, slow and hot with low
 passives) and writes [doc/crossings.md](doc/crossings.md), failures included. It takes about three minutes on eight
-cores and is not part of CI. On the sources of commit f537e87 every row, the model's included, was met at every
+cores and is not part of CI. On the sources of commit b83e789 every row, the model's included, was met at every
 crossing.
 
 ### Behavioural model
 
 `model/welkin_rx.va` is a Verilog-A model of the receiver with its pins. The model bench fits it at each corner
 from the transistors (extracted core, dark, code 0, no mismatch) and then runs it in ngspice. From the same
-`make check` on commit deb20a1:
+`make check` on commit b83e789:
 
 | Figure | Source | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
 | Transimpedance at 10 MHz, dBOhm | transistors | 84.57 | 86.83 | 81.51 |
-| | model | 84.59 | 86.85 | 81.52 |
-| -3 dB bandwidth, MHz | transistors | 460.7 | 576.7 | 362.4 |
-| | model | 459.9 | 575.6 | 361.9 |
-| Peaking over the whole sweep, dB | transistors | 1.08 | 1.15 | 0.92 |
-| | model | 1.07 | 1.13 | 0.92 |
-| High-pass corner, kHz | transistors | 160.5 | 202.6 | 117.6 |
-| | model | 160.9 | 203.4 | 117.8 |
-| Input noise, 1 kHz to 251 MHz, nA rms | transistors | 75.5 | 63.3 | 89.1 |
-| | model | 75.1 | 62.8 | 89.1 |
-| Output noise, 1 kHz to 20 GHz, mV rms | transistors | 2.62 | 3.21 | 1.98 |
-| | model | 2.62 | 3.21 | 1.98 |
-| PRBS15 eye from 0 to 2 uA, mV | model | 28.8 | 36.3 | 20.9 |
-| Sensitivity at a BER of 1e-12, uA OMA | model estimate | 2.57 | 2.48 | 2.66 |
+| | model | 84.58 | 86.85 | 81.52 |
+| -3 dB bandwidth, MHz | transistors | 380.1 | 428.1 | 329.4 |
+| | model | 379.3 | 427.0 | 328.9 |
+| Peaking over the whole sweep, dB | transistors | 1.084 | 1.154 | 0.926 |
+| | model | 1.075 | 1.136 | 0.923 |
+| High-pass corner, kHz | transistors | 160.4 | 202.4 | 117.6 |
+| | model | 160.8 | 203.2 | 117.7 |
+| Input noise, 1 kHz to 251 MHz, nA rms | transistors | 75.7 | 63.5 | 89.2 |
+| | model | 75.6 | 63.2 | 89.3 |
+| Output noise, 1 kHz to 20 GHz, mV rms | transistors | 1.92 | 2.25 | 1.48 |
+| | model | 1.92 | 2.25 | 1.48 |
+| PRBS15 eye from 0 to 2 uA, mV | model | 28.8 | 36.2 | 21.0 |
+| Sensitivity at a BER of 1e-12, uA OMA | model estimate | 1.87 | 1.75 | 1.99 |
 
 The transistors' figures here are dark (the results table above takes the worse of dark and a 20 uA mean). The
 model's input noise is fitted so that both noise figures are the transistors'. The sensitivity is an estimate
@@ -141,16 +141,16 @@ A run by hand gives the same figures as the sign-off's sample of the same seed o
 simulates the schematic of every block, while `signoff run` simulates the extracted core, whose devices are one a
 finger. The seed then draws its mismatch onto other devices, so the hand run matches the sign-off's schematic run
 (`signoff sim signoff/welkin_rx.toml trim --corner tt --schematic --samples 3`) exactly, and the sign-off's
-extracted sample 3 only in kind. On the sources of commit 6abd20b:
+extracted sample 3 only in kind. On the sources of commit b83e789 (the extracted column from its `make check`):
 
 | Figure | `make trim CORNER=tt TEMP=27 SEED=3` | `signoff sim --schematic`, tt sample 3 | `signoff run` (extracted core), tt sample 3 |
 | --- | --- | --- | --- |
-| `untrimmed_mv` | -1.1848 | -1.1848 | -0.5627 |
-| `code` | 7 | 7 | 3 |
-| `offset_mv` | 0.0763 | 0.0763 | -0.0368 |
-| `reach_mv` | 4.7615 | 4.7615 | 4.5549 |
-| `lsb_mv` | 0.15360 | 0.15360 | 0.14693 |
-| `residual_lsb` | 0.4967 | 0.4967 | -0.2503 |
+| `untrimmed_mv` | -1.4297 | -1.4297 | -0.9782 |
+| `code` | 10 | 10 | 6 |
+| `offset_mv` | -0.0378 | -0.0378 | 0.0580 |
+| `reach_mv` | 4.3059 | 4.3059 | 4.6048 |
+| `lsb_mv` | 0.13890 | 0.13890 | 0.14854 |
+| `residual_lsb` | -0.2722 | -0.2722 | 0.3906 |
 
 The project needs `signoff`, the sign-off command of this machine image. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff/pending` lists every
@@ -190,13 +190,14 @@ side between them. The NC current sources and their folded resistors are at both
 about the centre. Every column is laid out so that `out` never runs beside `inr`, nor `outr` beside `in`, because
 coupling between them acts as extra negative capacitance in differential mode.
 
-`make layout` runs `signoff run signoff/core.toml` and then reads the extracted netlist. Its figures on the
-sources of commit 6abd20b were as below. The core's bench loads `out` and `outr` with the post-amplifier's inputs,
-level-shift networks included.
+`make layout` runs `signoff run signoff/core.toml` and then reads the extracted netlist. The core bandwidth below
+comes from that configuration's run in `make check` on commit b83e789, and the coupling from `make layout` on
+commit 6abd20b (the core and its layout have not changed since). The core's bench loads `out` and `outr` with
+the post-amplifier, level-shift networks and output filter included.
 
 | Figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| Core bandwidth, extracted (at least 250 MHz) | 498 | 618 | 398 |
+| Core bandwidth, extracted (at least 250 MHz) | 493 | 603 | 397 |
 | C(out, inr), extracted | 0.016 fF | | |
 | C(outr, in), extracted | 0.002 fF | | |
 | Area | 9812 um² | | |

@@ -8,7 +8,7 @@ slow and cold with the passives high). The rows are the sign-off's own, judged b
 below, failures included. Trim rows are over ten fixed-seed mismatch samples at each crossing. The receiver
 runs with the extracted core and the schematic of every other block, which `signoff sim` labels "on the
 schematic". The core runs extracted.
-The sources were those of commit f537e87.
+The sources were those of commit b83e789.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and MIM capacitors |
 | --- | --- | --- | --- | --- |
@@ -23,35 +23,35 @@ The sources were those of commit f537e87.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential transimpedance to the post-amplifier output | at least 68 | 80.776 | dBOhm | ff_hot_lowvdd | 80.776 | 86.541 | met on the schematic |
-| -3 dB bandwidth | at least 250 | 364.46 | MHz | ff_hot_lowvdd | 364.46 | 702.41 | met on the schematic |
-| Peaking of the transimpedance | at most 2 | 1.4453 | dB | ff_cold_high | 0.85165 | 1.4453 | met on the schematic |
-| Offset-cancellation high-pass corner | at most 1000 | 261 | kHz | ss_cold_low | 107.03 | 261 | met on the schematic |
-| Integrated input noise, 1 kHz to 250 MHz | at most 250 | 94.01 | nA | ss_hot_low | 63.59 | 94.01 | met on the schematic |
-| Integrated input noise, 1 kHz to 250 MHz (stretch) | at most 150 | 94.01 | nA | ss_hot_low | 63.59 | 94.01 | met on the schematic (stretch) |
+| Differential transimpedance to the post-amplifier output | at least 68 | 80.774 | dBOhm | ff_hot_lowvdd | 80.774 | 86.538 | met on the schematic |
+| -3 dB bandwidth | at least 250 | 317.86 | MHz | ff_cold_high | 317.86 | 562.37 | met on the schematic |
+| Peaking of the transimpedance | at most 2 | 1.4518 | dB | ff_cold_high | 0.85421 | 1.4518 | met on the schematic |
+| Offset-cancellation high-pass corner | at most 1000 | 260.86 | kHz | ss_cold_low | 106.98 | 260.86 | met on the schematic |
+| Integrated input noise, 1 kHz to 250 MHz | at most 250 | 94.151 | nA | ss_hot_low | 63.757 | 94.151 | met on the schematic |
+| Integrated input noise, 1 kHz to 250 MHz (stretch) | at most 150 | 94.151 | nA | ss_hot_low | 63.757 | 94.151 | met on the schematic (stretch) |
 | Bit errors on PRBS7 at 500 Mb/s, typical corner | at most 0 | 0 |  | ss_cold_low | 0 | 0 | met on the schematic |
 | Bit errors on PRBS7 at 500 Mb/s | at most 0 | 0 |  | ss_cold_low | 0 | 0 | met on the schematic |
-| Deterministic eye height at 500 Mb/s | at least 50 | 384.55 | mV | ff_hot_lowvdd | 384.55 | 617.21 | met on the schematic |
-| Deterministic eye width at 500 Mb/s | at least 0.6 | 0.975 | UI | ff_cold_high | 0.975 | 0.99 | met on the schematic |
+| Deterministic eye height at 500 Mb/s | at least 50 | 384.31 | mV | ff_hot_lowvdd | 384.31 | 614.76 | met on the schematic |
+| Deterministic eye width at 500 Mb/s | at least 0.6 | 0.975 | UI | ff_cold_high | 0.975 | 0.995 | met on the schematic |
 | Supply power | at most 20 | 14.205 | mW | ff_cold_high | 6.3239 | 14.205 | met on the schematic |
-| Differential output offset after trim | at least -3, at most 3 | -0.0885 | mV | ss_hot_low sample 9 | -0.0885 | 0.0831 | met on the schematic |
-| Sigma of untrimmed offset over trim reach, at most 1/4 | at most 0.25 | 0.17028 |  | ss_cold_low, sigma of 10 samples | 0.12396 | 0.17028 | met on the schematic |
-| Offset sigma before trim (reported) | no limit | 0.63246 | mV | ss_cold_low, sigma of 10 samples | 0.61606 | 0.63246 | measured on the schematic (stretch) |
-| Offset sigma after trim (reported) | no limit | 0.041936 | mV | ss_cold_low, sigma of 10 samples | 0.034469 | 0.063948 | measured on the schematic (stretch) |
-| Phase margin of the main and replica TIA loops | at least 45 | 67.2 | deg | ss_cold_low | 67.2 | 82.545 | met on the schematic |
-| Phase margin of the offset-cancellation loop | at least 45 | 76.264 | deg | ff_cold_high | 76.264 | 83.44 | met on the schematic |
-| Residue 10 to 20 ns after a 1 ns input pulse | at most 5 | 0.060872 | % | ss_hot_low | 0.022605 | 0.060872 | met on the schematic |
-| Settling time after the supply ramp | at most 20 | 9.1489 | us | ff_hot_lowvdd | 7.8842 | 9.1489 | met on the schematic |
-| Model -3 dB bandwidth against transistors | at most 10 | 0.289 | % | ss_cold_low | 0.114 | 0.289 | met on the schematic |
-| Model sensitivity at a BER of 1e-12 (stretch) | at most 3 | 2.094 | uA OMA | ss_hot_low | 1.3146 | 2.094 | met on the schematic (stretch) |
-| Controlled return sink current over the fixed sink's, after trim, dark | at least 0.25 | 0.95 |  | ss_cold_low sample 10 | 0.95 | 1.061 | met on the schematic |
+| Differential output offset after trim | at least -3, at most 3 | 0.0845 | mV | ss_hot_low sample 3 | -0.0719 | 0.0845 | met on the schematic |
+| Sigma of untrimmed offset over trim reach, at most 1/4 | at most 0.25 | 0.16557 |  | ss_cold_low, sigma of 10 samples | 0.11553 | 0.16557 | met on the schematic |
+| Offset sigma before trim (reported) | no limit | 0.56509 | mV | ss_cold_low, sigma of 10 samples | 0.54242 | 0.56509 | measured on the schematic (stretch) |
+| Offset sigma after trim (reported) | no limit | 0.047729 | mV | ss_cold_low, sigma of 10 samples | 0.034727 | 0.047729 | measured on the schematic (stretch) |
+| Phase margin of the main and replica TIA loops | at least 45 | 67.611 | deg | ss_cold_low | 67.611 | 82.586 | met on the schematic |
+| Phase margin of the offset-cancellation loop | at least 45 | 76.241 | deg | ff_cold_high | 76.241 | 83.434 | met on the schematic |
+| Residue 10 to 20 ns after a 1 ns input pulse | at most 5 | 0.065851 | % | ss_hot_low | 0.02658 | 0.065851 | met on the schematic |
+| Settling time after the supply ramp | at most 20 | 9.1485 | us | ff_hot_lowvdd | 7.8837 | 9.1485 | met on the schematic |
+| Model -3 dB bandwidth against transistors | at most 10 | 0.368 | % | ss_cold_low | 0.108 | 0.368 | met on the schematic |
+| Model sensitivity at a BER of 1e-12 (stretch) | at most 3 | 2.4331 | uA OMA | ss_hot_low | 1.4303 | 2.4331 | met on the schematic (stretch) |
+| Controlled return sink current over the fixed sink's, after trim, dark | at least 0.25 | 0.904 |  | ss_cold_low sample 10 | 0.904 | 1.068 | met on the schematic |
 | Output common mode after start-up, against the live operating point | at most 20 | 0.0004 | mV | ss_hot_low | 0.0002 | 0.0004 | met on the schematic |
-| Pulse response after start-up, over the live part's | at least 0.8, at most 1.25 | 1.004 |  | ff_cold_high | 1.004 | 1.0087 | met on the schematic |
-| Null shift of one trim LSB (reach over 31), dark | at most 0.25 | 0.17201 | mV | ff_hot_lowvdd sample 9 | 0.11215 | 0.17201 | met on the schematic |
-| Offset after trim in trim LSB, dark | at least -1, at most 1 | 0.5321 |  | ff_hot_lowvdd sample 6 | -0.5294 | 0.5321 | met on the schematic |
-| Peak-to-peak output common mode over the second PRBS period | at most 100 | 17.411 | mV | ff_cold_high | 10.472 | 17.411 | met on the schematic |
-| Smallest Vds - Vdsat of the post-amplifier pair and tail, and of its copy, over the second PRBS period | at least 0 | 96.447 | mV | ss_hot_low | 96.447 | 112.67 | met on the schematic |
-| Model output offset against the transistors', worst of 13 trim codes, in the smaller LSB of the two signs | at most 1 | 0.3515 |  | ff_hot_lowvdd | 0.234 | 0.3515 | met on the schematic |
+| Pulse response after start-up, over the live part's | at least 0.8, at most 1.25 | 0.9986 |  | ff_cold_high | 0.9986 | 1.0034 | met on the schematic |
+| Null shift of one trim LSB (reach over 31), dark | at most 0.25 | 0.17139 | mV | ff_hot_lowvdd sample 2 | 0.09982 | 0.17139 | met on the schematic |
+| Offset after trim in trim LSB, dark | at least -1, at most 1 | -0.6302 |  | ss_cold_low sample 4 | -0.6302 | 0.5304 | met on the schematic |
+| Peak-to-peak output common mode over the second PRBS period | at most 100 | 17.863 | mV | ff_cold_high | 10.461 | 17.863 | met on the schematic |
+| Smallest Vds - Vdsat of the post-amplifier pair and tail, and of its copy, over the second PRBS period | at least 0 | 96.335 | mV | ss_hot_low | 96.335 | 116.96 | met on the schematic |
+| Model output offset against the transistors', worst of 17 trim codes, in the smaller LSB of the two signs | at most 1 | 0.3418 |  | ff_hot_lowvdd | 0.2338 | 0.3418 | met on the schematic |
 
 ## Core
 
@@ -59,4 +59,4 @@ The sources were those of commit f537e87.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth of the core's differential transimpedance, out minus outr over the photocurrent | at least 250 | 394.47 | MHz | ff_cold_high | 394.47 | 788.77 | met |
+| -3 dB bandwidth of the core's differential transimpedance, out minus outr over the photocurrent | at least 250 | 392.41 | MHz | ff_cold_high | 392.41 | 771.94 | met |

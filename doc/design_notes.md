@@ -51,6 +51,7 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | The output common mode followed the data, 0.15 to 1.35 V at slow_cold over the second PRBS period (prbs, every corner) | Only `inn` carries signal. The split tails sat near 85 mV of Vds, so the `inn` side's tail left saturation on every run of ones, and the bias loop sensed the average of both inputs | A shared tail, fed from a fixed reference, under a pair whose gates are lifted by a compensated divider to vdd. The common source follows the higher gate, so the replica side holds the tail in saturation |
 | With divider loads and a tail mirrored from ib_pa alone, the output level missed the TIA output level by -56 mV at slow_cold and +31 mV at fast_hot (scratch PRBS deck) | Half the tail current times the divider resistance moved with the resistor corner, and the divider's own level moved with vdd faster than the TIA's trip point does | A resistor from vdd into the tail reference carries most of its current, so the tail current rises with vdd and falls as the resistors rise. The error became -7 to +12 mV |
 | Receiver bandwidth fell from 498 to 311 MHz at tt (ac, tt) with a 160 fF bypass across the level shift | The pair's gate load, Miller effect included, was near 100 fF, not the 40 fF assumed, so the divider drooped 2.3 dB above 30 MHz | Pair width halved to 28 um and the bypass raised to about 220 fF, which keeps the post-amplifier flat to 0.1 dB up to 600 MHz |
+| The model's sensitivity estimate read 3.31 uA OMA at the crossing ss_hot_low, above the 3 uA stretch limit (`make crossings` on commit c8b3c5f), and 2.57 uA at tt | About four fifths of the output noise power over the whole response lay above 251 MHz (tt), because the input noise rises above the band and the receiver's response falls slowly up to several GHz. The bandwidth (460 MHz at tt) was near the bit rate, well above what 500 Mb/s needs | About 200 fF of MIM across the post-amplifier outputs. The tt bandwidth fell to 380 MHz (329 MHz at fast_hot), the output noise over the whole response to 1.92 mV at tt, and the estimate to 1.87 uA at tt and 2.43 uA at ss_hot_low (model bench). A 72 fF capacitor gave 2.21 and 2.89 uA |
 
 ## Model and benches
 
