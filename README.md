@@ -8,7 +8,8 @@ their differential capacitance. A slow offset-cancellation loop senses the post-
 current to the TIA inputs, which removes the mean photocurrent and nulls the offset. A sign-magnitude current DAC
 sums into the loop filter, so a trim code moves the loop's null. The post-amplifier lifts both of its inputs by a compensated
 divider to vdd and steers one shared tail, so its output common mode holds at the data rate near the TIA output
-level.
+level. A capacitor across its outputs keeps the bandwidth near what 500 Mb/s needs, which cuts the noise from
+above the band.
 
 ```
             ib_nc                                   ib_pa
