@@ -19,6 +19,14 @@ proc trim::pins {code} {
     return $levels
 }
 
+# Tighten the tolerances of an open ngspice session for reading offsets
+#
+# The sign-off's reltol of 1e-4 leaves about 85 uV of error on the output nodes, which is half an
+# LSB of the trim. The session keeps its mismatch draw across this command.
+proc trim::tighten {session} {
+    session::checked $session "option reltol=1e-6 vntol=1e-8"
+}
+
 # Settle an open ngspice session at one signed code and return the output offset in volts
 #
 # The session's deck drives each trim pin from a source named v<pin>. Needs the session library.

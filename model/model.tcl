@@ -95,7 +95,7 @@ proc noise {session name stop} {
 
 # Offsets at every code, on a session tightened as the trim search's is
 proc offsets {session vdd codes} {
-    session::checked $session "option reltol=1e-6 vntol=1e-8"
+    trim::tighten $session
     set result {}
     foreach code $codes {
         lappend result [trim::offset $session $vdd $code]

@@ -80,19 +80,14 @@ proc sink_share {session} {
 }
 
 puts "trim: deck $deck"
-set session [session::start $deck [file join $folder trim.log]]
-
-# Tighten the tolerances for this session only
-#
-# The sign-off's reltol of 1e-4 leaves about 85 uV of error on the output nodes, which is half an
-# LSB of the trim. The session keeps its mismatch draw across these commands.
-session::command $session "option reltol=1e-6 vntol=1e-8"
 set status [catch {
-    set result [trim::search [list offset_at $session $vdd]]
-    offset_at $session $vdd [dict get $result code]
-    set share [sink_share $session]
+    session::with $deck [file join $folder trim.log] session {
+        trim::tighten $session
+        set result [trim::search [list offset_at $session $vdd]]
+        offset_at $session $vdd [dict get $result code]
+        set share [sink_share $session]
+    }
 } message]
-session::stop $session
 if {$status} {
     puts stderr $message
     exit 1
