@@ -125,7 +125,7 @@ Three commands cover normal work:
 | `make layout` | Draws the core, runs its own sign-off (DRC, LVS, extraction and its bandwidth row), then prints the extracted coupling from each output to the other side's input |
 
 `make model-check CORNER=tt` compiles the model, fits it at that corner from the transistors, runs it, and prints
-the model's figures beside the transistors' (about 30 s a corner). `make model` only compiles
+the model's figures beside the transistors' (about 40 s a corner). `make model` only compiles
 `build/model/welkin_rx.osdi` from `model/welkin_rx.va` with OpenVAF.
 
 `make trim CORNER=ss TEMP=105 SEED=7` runs the production trim search by hand on one mismatch sample and prints
