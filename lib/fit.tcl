@@ -148,6 +148,8 @@ proc fit::read_spectrum {path} {
 # its relative error, a negative term is dropped and the rest fitted again, and A is then set so
 # that the model's rms over the spectrum's band, f1 to f2, is the transistors':
 #   rms^2 = A (f2 - f1) + B ln(f2/f1) + C (1/f1 - 1/f2)
+#
+# Returns A, B and C as a, b and c, with the band's ends f1 and f2.
 proc fit::noise {spectrum rms} {
     positive "noise rms" $rms
     set frequencies {}
@@ -189,7 +191,7 @@ proc fit::noise {spectrum rms} {
     if {$a <= 0} {
         error "fit: the flicker and loop terms alone exceed the rms, so no white density is left"
     }
-    return [dict create iw [expr {sqrt($a)}] fc [expr {$b / $a}] iloop [expr {sqrt($c)}] f1 $f1 f2 $f2]
+    return [dict create a $a b $b c $c f1 $f1 f2 $f2]
 }
 
 # White density and f^2 rise of the input noise from the in-band rms and the whole output noise

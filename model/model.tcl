@@ -200,8 +200,8 @@ set status [catch {
     # fit the noise in band, then its rise above the band from three model runs
     set spectrum [fit::read_spectrum [file join $folder transistors_noise.dat]]
     set in_band [fit::noise $spectrum [dict get $tr_noise input]]
-    set a [expr {[dict get $in_band iw] ** 2}]
-    set terms [dict create a $a b [expr {[dict get $in_band fc] * $a}] c [expr {[dict get $in_band iloop] ** 2}] d 0.0]
+    set a [dict get $in_band a]
+    set terms [dict create a $a b [dict get $in_band b] c [dict get $in_band c] d 0.0]
     set trial [expr {$a / 1e18}]
     set runs [dict create base $terms white [dict replace $terms a [expr {2.0 * $a}]] \
         rise [dict replace $terms d $trial]]

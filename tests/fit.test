@@ -143,8 +143,9 @@ proc refit_noise {name a b c} {
     set spectrum [fit::read_spectrum [spectrum_file [file join $::scratch $name.dat] $a $b $c]]
     set rms [band_rms $a $b $c [lindex $spectrum 0] [lindex $spectrum end-1]]
     set result [fit::noise $spectrum $rms]
-    return [format "%.3f pA %.1f kHz %.3g" [expr {[dict get $result iw] * 1e12}] \
-        [expr {[dict get $result fc] / 1e3}] [dict get $result iloop]]
+    dict with result {
+        return [format "%.3f pA %.1f kHz %.3g" [expr {sqrt($a) * 1e12}] [expr {$b / $a / 1e3}] [expr {sqrt($c)}]]
+    }
 }
 
 test noise-known "white density, corner and loop term come back from their spectrum" -body {
@@ -166,7 +167,7 @@ test noise-rms "the white density carries the rms that the shape leaves" -body {
     # twice the rms of a white spectrum is twice its density
     set spectrum [fit::read_spectrum [spectrum_file [file join $scratch twice.dat] [expr {3e-12 ** 2}] 0 0]]
     set rms [band_rms [expr {3e-12 ** 2}] 0 0 [lindex $spectrum 0] [lindex $spectrum end-1]]
-    format "%.3f pA" [expr {[dict get [fit::noise $spectrum [expr {2 * $rms}]] iw] * 1e12}]
+    format "%.3f pA" [expr {sqrt([dict get [fit::noise $spectrum [expr {2 * $rms}]] a]) * 1e12}]
 } -result {6.000 pA}
 
 test noise-missing "a missing spectrum fails" -body {
