@@ -21,8 +21,8 @@ Iph 0 in dc {responsivity*optical_mean} ac 1
 Ireturn in 0 dc {responsivity*optical_mean}
 
 * core with both TIA loops closed, post-amplifier inputs as its load
-Xcore in inr in inr out outr vdd 0 ib_nc core
-Xpa outr out outp outn vdd 0 ib_pa postamp
+Xcore in inr in inr out outr vdd 0 ib_nc 0 0 core
+Xpa outr out outp outn vdd 0 ib_pa 0 postamp
 
 .control
 set num_threads=1

@@ -12,21 +12,21 @@ Iph 0 in dc {responsivity*optical_mean}
 Ipulse 0 in dc 0 pulse(0 10u 5n 100p 100p 1n 1)
 
 * front end with both TIA loops broken for Tian probes
-Xcore in inr fb fbr out outr vdd 0 ib_nc core
+Xcore in inr fb fbr out outr vdd 0 ib_nc gain_lo pd core
 Vprobe_main in fb dc 0 ac 0
 Iinject_main 0 in dc 0 ac 0
 Vprobe_replica inr fbr dc 0 ac 0
 Iinject_replica 0 inr dc 0 ac 0
 
 * offset loop broken at ctl, with a path that holds it open for AC
-Xoc outp outn filt ctl in inr vdd 0 ib_oc oc_loop
+Xoc outp outn filt ctl in inr vdd 0 ib_oc gain_lo pd oc_loop
 Lhold filt hold 1e-12
 Chold hold 0 1e-18
 Vprobe_oc ctl hold dc 0 ac 0
 Iinject_oc 0 ctl dc 0 ac 0
 
-Xdac trim_s trim_m4 trim_m3 trim_m2 trim_m1 trim_m0 filt vdd 0 ib_dac trim_dac
-Xpa outr out outp outn vdd 0 ib_pa postamp
+Xdac trim_s trim_m4 trim_m3 trim_m2 trim_m1 trim_m0 filt vdd 0 ib_dac pd trim_dac
+Xpa outr out outp outn vdd 0 ib_pa pd postamp
 
 .control
 set num_threads=1

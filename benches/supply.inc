@@ -21,3 +21,10 @@ Rtrim_m3 drive_m3 trim_m3 1k
 Rtrim_m2 drive_m2 trim_m2 1k
 Rtrim_m1 drive_m1 trim_m1 1k
 Rtrim_m0 drive_m0 trim_m0 1k
+
+* mode pins through the driver's resistance, both low unless altered
+.param gain_lo_level=0 pd_level=0
+Vgain_lo drive_gain_lo 0 dc {gain_lo_level*vdd}
+Vpd drive_pd 0 dc {pd_level*vdd}
+Rgain_lo drive_gain_lo gain_lo 1k
+Rpd drive_pd pd 1k

@@ -2,11 +2,11 @@
 .include tia.spice
 .include nc_cell.spice
 
-.subckt core in inr fb fbr out outr vdd vss ib_nc
+.subckt core in inr fb fbr out outr vdd vss ib_nc gain_lo pd
 
 * main and replica TIA
-Xmain in fb out vdd vss tia
-Xreplica inr fbr outr vdd vss tia
+Xmain in fb out vdd vdd vss gain_lo pd tia
+Xreplica inr fbr outr vdd vdd vss gain_lo pd tia
 
 * photodiode dummy
 * About 200 fF, matching the diode.
@@ -14,5 +14,18 @@ XCdummy inr vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * negative capacitance
 Xnc in inr vdd vss ib_nc nc_cell
+
+* wire estimate
+* From the extraction of the landed drawing, with inr balanced to in. Removed once the core is drawn again.
+Cwire_in in vss 31f
+Cwire_in_vdd in vdd 7.4f
+Cwire_inr inr vss 31f
+Cwire_inr_vdd inr vdd 7.4f
+Cwire_in_out in out 2.9f
+Cwire_inr_outr inr outr 3f
+Cwire_out out vss 13.5f
+Cwire_out_vdd out vdd 9.3f
+Cwire_outr outr vss 12.7f
+Cwire_outr_vdd outr vdd 9.5f
 
 .ends core

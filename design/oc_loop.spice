@@ -1,5 +1,5 @@
 * Offset-cancellation loop
-.subckt oc_loop sp sn filt ctl ret retr vdd vss ib_oc
+.subckt oc_loop sp sn filt ctl ret retr vdd vss ib_oc gain_lo pd
 
 * reference diode and bias branches
 * A 20k source resistor in the reference and in the fixed sink keeps the fixed sink quiet and matched.

@@ -1,6 +1,6 @@
 * Post-amplifier
 
-.subckt postamp inp inn outp outn vdd vss ib_pa
+.subckt postamp inp inn outp outn vdd vss ib_pa pd
 
 * input level shift, one network per input
 * Each gate sits a fifth of the way from its input to vdd, about 0.17 V up at slow_cold, which gives the shared

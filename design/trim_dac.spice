@@ -1,5 +1,5 @@
 * Trim DAC
-.subckt trim_dac trim_s trim_m4 trim_m3 trim_m2 trim_m1 trim_m0 out vdd vss ib_dac
+.subckt trim_dac trim_s trim_m4 trim_m3 trim_m2 trim_m1 trim_m0 out vdd vss ib_dac pd
 
 * Every ratio is built from repeated unit instances. The bits run at 100 nA a unit, and the
 * output mirrors divide by 70, so one LSB is about 1.5 nA into the loop filter (near 0.15 mV
