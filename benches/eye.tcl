@@ -1,5 +1,8 @@
 #!/usr/bin/env tclsh
 # PRBS eye figures
+#
+# Each argument is a window, FILE@FIRST@PREFIX (see eye::window). With none, the second period of
+# eye.dat is measured.
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach library {simlog prbs eye} {
     source [file join $root lib $library.tcl]
@@ -10,18 +13,25 @@ if {![info exists env(SIGNOFF_DIR)]} {
     exit 2
 }
 set folder $env(SIGNOFF_DIR)
+set specs [expr {[llength $argv] ? $argv : {eye.dat}}]
 
-# check the run, then measure the second period
+# check the run, then measure each window
 if {[catch {
     simlog::check [file join $folder run.log]
-    lassign [eye::read_waveform [file join $folder eye.dat]] times values
-    set first [expr {$prbs::start + 127 * $prbs::ui}]
-    set eye [eye::measure $times $values [prbs::prbs7] $first $prbs::ui]
+    set results {}
+    foreach spec $specs {
+        set window [eye::window $spec]
+        lassign [eye::read_waveform [file join $folder [dict get $window file]]] times values
+        set eye [eye::measure $times $values [prbs::prbs7] [dict get $window first] $prbs::ui]
+        lappend results [dict get $window prefix] $eye
+    }
 } message]} {
     puts stderr "eye: $message"
     exit 1
 }
 
-puts [format "eye_height_mv = %.3f" [expr {1000.0 * [dict get $eye height]}]]
-puts [format "eye_width_ui = %.3f" [dict get $eye width]]
-puts [format "bit_errors = %d" [dict get $eye errors]]
+foreach {prefix eye} $results {
+    puts [format "%seye_height_mv = %.3f" $prefix [expr {1000.0 * [dict get $eye height]}]]
+    puts [format "%seye_width_ui = %.3f" $prefix [dict get $eye width]]
+    puts [format "%sbit_errors = %d" $prefix [dict get $eye errors]]
+}

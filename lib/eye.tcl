@@ -111,3 +111,24 @@ proc eye::measure {times values bits first ui {phases 200} {span 4.0}} {
         errors [lindex $errors $centre] \
         delay [expr {($start + $centre) * $step}]]
 }
+
+# Read one eye window given as FILE, FILE@FIRST or FILE@FIRST@PREFIX
+#
+# FIRST is the time in seconds at which the measured PRBS7 period starts, by default the second
+# period of the prbs bench. PREFIX goes in front of each figure's name.
+proc eye::window {spec} {
+    set parts [split $spec @]
+    if {[llength $parts] > 3 || [lindex $parts 0] eq ""} {
+        error "eye: window '$spec' is not FILE, FILE@FIRST or FILE@FIRST@PREFIX"
+    }
+    lassign $parts file first prefix
+    if {[llength $parts] == 1} {
+        set first [expr {$prbs::start + 127 * $prbs::ui}]
+    } elseif {![string is double -strict $first] || $first < 0} {
+        error "eye: window '$spec' has no start time in seconds"
+    }
+    if {![regexp {^[a-z_]*$} $prefix]} {
+        error "eye: window '$spec' has a prefix that is not lower-case letters and underscores"
+    }
+    return [dict create file $file first [expr {double($first)}] prefix $prefix]
+}

@@ -186,4 +186,35 @@ test log-missing "a missing log fails" -body {
     simlog::check [file join $scratch none.log]
 } -returnCodes error -match glob -result "*no simulator log*"
 
+test eye-window-default "a bare file takes the second period of the prbs bench" -body {
+    set window [eye::window eye.dat]
+    list [dict get $window file] [format %.4g [dict get $window first]] [dict get $window prefix]
+} -result {eye.dat 2.56e-07 {}}
+
+test eye-window-full "file, start and prefix are read in order" -body {
+    set window [eye::window floor.dat@1.5e-06@floor_]
+    list [dict get $window file] [format %.4g [dict get $window first]] [dict get $window prefix]
+} -result {floor.dat 1.5e-06 floor_}
+
+test eye-window-start "a start without a prefix keeps the plain names" -body {
+    set window [eye::window rise.dat@7e-06]
+    list [format %.4g [dict get $window first]] [dict get $window prefix]
+} -result {7e-06 {}}
+
+test eye-window-garbled-start "a start that is not a number fails" -body {
+    eye::window floor.dat@soon@floor_
+} -returnCodes error -match glob -result {*no start time*}
+
+test eye-window-empty "an empty window fails" -body {
+    eye::window @1e-6
+} -returnCodes error -match glob -result {*is not FILE*}
+
+test eye-window-extra "a fourth field fails" -body {
+    eye::window a.dat@1e-6@a_@b
+} -returnCodes error -match glob -result {*is not FILE*}
+
+test eye-window-prefix "a prefix with other characters fails" -body {
+    eye::window a.dat@1e-6@Floor-
+} -returnCodes error -match glob -result {*prefix*}
+
 cleanupTests
