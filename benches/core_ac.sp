@@ -21,7 +21,7 @@ Iph 0 in dc {responsivity*optical_mean} ac 1
 Ireturn in 0 dc {responsivity*optical_mean}
 
 * core with both TIA loops closed, post-amplifier inputs as its load
-Xcore in inr in inr out outr vdd 0 ib_nc 0 0 core
+Xcore in inr in inr out outr vdd 0 ib_nc 0 0 servo servo core
 Xpa outr out outp outn vdd 0 ib_pa 0 postamp
 
 .control

@@ -12,11 +12,15 @@ Iph 0 in dc {responsivity*optical_mean}
 Ipulse 0 in dc 0 pulse(0 10u 5n 100p 100p 1n 1)
 
 * front end with both TIA loops broken for Tian probes
-Xcore in inr fb fbr out outr vdd 0 ib_nc gain_lo pd core
+Xcore in inr fb fbr out outr vdd 0 ib_nc gain_lo pd servo control core
 Vprobe_main in fb dc 0 ac 0
 Iinject_main 0 in dc 0 ac 0
 Vprobe_replica inr fbr dc 0 ac 0
 Iinject_replica 0 inr dc 0 ac 0
+
+* feed servo broken between its amplifier and its integrator
+Vprobe_feed control servo dc 0 ac 0
+Iinject_feed 0 control dc 0 ac 0
 
 * offset loop broken at ctl, with a path that holds it open for AC
 Xoc outp outn filt ctl in inr vdd 0 ib_oc gain_lo pd oc_loop
@@ -30,17 +34,31 @@ Xpa outr out outp outn vdd 0 ib_pa pd postamp
 
 .control
 set num_threads=1
-save v(in) v(inr) v(fb) v(fbr) v(ctl) v(hold) v(outp) v(outn)
-+ vprobe_main#branch vprobe_replica#branch vprobe_oc#branch
+save v(in) v(inr) v(fb) v(fbr) v(ctl) v(hold) v(outp) v(outn) v(servo) v(control)
++ vprobe_main#branch vprobe_replica#branch vprobe_oc#branch vprobe_feed#branch
 
 foreach mean 0 50e-6
   alterparam optical_mean = $mean
   reset
   set tia_worst = 1000
   set oc_worst = 1000
+  set feed_worst = 1000
 
-  * common mode (0), differential mode (180), then the OC loop (360)
-  foreach mode 0 180 360
+  * common mode (0), differential mode (180), the OC loop (360), then the feed servo (540)
+  foreach mode 0 180 360 540
+    if $mode = 540
+      alter lhold = 1e-12
+      alter chold = 1e-18
+      alter @vprobe_feed[acmag] = 1
+      ac dec 40 100 2g
+      set voltage_run = $curplot
+      alter @vprobe_feed[acmag] = 0
+      alter @iinject_feed[acmag] = 1
+      ac dec 40 100 2g
+      alter @iinject_feed[acmag] = 0
+      let tv = -{$voltage_run}.v(servo)/{$voltage_run}.v(control)
+      let through = vprobe_feed#branch
+    end
     if $mode = 360
       alter lhold = 1e-12
       alter chold = 1e-18
@@ -53,7 +71,8 @@ foreach mean 0 50e-6
       alter @iinject_oc[acmag] = 0
       let tv = -{$voltage_run}.v(hold)/{$voltage_run}.v(ctl)
       let through = vprobe_oc#branch
-    else
+    end
+    if $mode < 360
       alter lhold = 1e9
       alter chold = 1
       alter @vprobe_main[acmag] = 1
@@ -94,11 +113,15 @@ foreach mean 0 50e-6
       end
       let k = k + 1
     end
+    if $mode = 540
+      set feed_worst = "$&worst"
+    end
     if $mode = 360
       if worst < $oc_worst
         set oc_worst = "$&worst"
       end
-    else
+    end
+    if $mode < 360
       if worst < $tia_worst
         set tia_worst = "$&worst"
       end
@@ -106,6 +129,11 @@ foreach mean 0 50e-6
   end
   echo "tia_pm_deg = $tia_worst"
   echo "oc_pm_deg = $oc_worst"
+  if $feed_worst < 1000
+    echo "feed_pm_deg = $feed_worst"
+  else
+    echo "stab: the feed servo's loop gain has no 0 dB crossing, so feed_pm_deg is not printed"
+  end
 
   * ringdown after a 10 uA, 1 ns pulse, loops closed
   alter lhold = 1e-12

@@ -1,12 +1,16 @@
 * Receiver core
 .include tia.spice
 .include nc_cell.spice
+.include feed.spice
 
-.subckt core in inr fb fbr out outr vdd vss ib_nc gain_lo pd
+.subckt core in inr fb fbr out outr vdd vss ib_nc gain_lo pd servo control
 
-* main and replica TIA
-Xmain in fb out vdd vdd vss gain_lo pd tia
-Xreplica inr fbr outr vdd vdd vss gain_lo pd tia
+* main and replica TIA on one fed supply
+Xmain in fb out vddi vdd vss gain_lo pd tia
+Xreplica inr fbr outr vddi vdd vss gain_lo pd tia
+
+* inverter supply feed
+Xfeed vddi vdd vss ib_nc pd servo control feed
 
 * photodiode dummy
 * About 200 fF, matching the diode.

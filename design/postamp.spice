@@ -4,13 +4,14 @@
 
 * input level shift, one network per input
 * Each gate sits a fifth of the way from its input to vdd, about 0.17 V up at slow_cold, which gives the shared
-* tail its headroom there. The bypass capacitor keeps the divider flat against the pair's gate and Miller load.
+* tail its headroom there. The capacitor (about 300 fF) more than offsets the pair's gate and Miller load, so the
+* divider lifts slightly near the band edge, which holds the bandwidth at ff_hot_high.
 xshifttopp vdd gp vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xshiftbotp inp gp vss sky130_fd_pr__res_high_po w=0.35 l=9.1
-xshiftcapp inp gp sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
+xshiftcapp inp gp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xshifttopn vdd gn vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xshiftbotn inn gn vss sky130_fd_pr__res_high_po w=0.35 l=9.1
-xshiftcapn inn gn sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
+xshiftcapn inn gn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * input pair, inp drives outn
 xpairp outn gp common vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.1 as=5.1 pd=31 ps=34
@@ -33,18 +34,18 @@ xbiasres ib_pa tailgate vss sky130_fd_pr__res_high_po w=0.35 l=49
 xbiascap tailgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * loads
-* Each output sits on a divider with an open-circuit level of 0.57 vdd, which half the tail current pulls down by
-* about 0.15 V to the TIA output level.
-xupp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=8.0
-xdownp outp vss vss sky130_fd_pr__res_high_po w=2.85 l=10.9
-xupn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=8.0
-xdownn outn vss vss sky130_fd_pr__res_high_po w=2.85 l=10.9
+* Each output sits on a divider with an open-circuit level near 0.55 vdd, which half the tail current pulls down
+* by about 0.13 V, to 50 to 70 mV above the TIA output level. The low divider resistance keeps the gain near 1.6,
+* so the copy's pair stays in saturation over the PRBS at ff_hot_high.
+xupp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=6.3
+xdownp outp vss vss sky130_fd_pr__res_high_po w=2.85 l=7.6
+xupn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.3
+xdownn outn vss vss sky130_fd_pr__res_high_po w=2.85 l=7.6
 
 * output noise filter
-* About 200 fF across the outputs puts a pole near 1 GHz. Above the band the input noise rises and the response
-* falls slowly, so without it most of the output noise lay above 250 MHz. It takes the tt bandwidth from 460 to
-* 380 MHz and the output noise over the whole response from 2.62 to 1.92 mV rms.
-xfilter outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* About 140 fF across the outputs. Above the band the input noise rises and the response falls slowly, so
+* without it most of the output noise lies above 250 MHz.
+xfilter outp outn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * wire estimate
 Cwirep outp vss 20f

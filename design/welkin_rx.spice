@@ -7,8 +7,8 @@
 .subckt welkin_rx vdd vss in outp outn trim_s trim_m4 trim_m3 trim_m2 trim_m1 trim_m0
 + ib_nc ib_pa ib_oc ib_dac gain_lo pd
 
-* front end, both TIA loops closed
-Xcore in inr in inr out outr vdd vss ib_nc gain_lo pd core
+* front end, both TIA loops and the feed's servo closed
+Xcore in inr in inr out outr vdd vss ib_nc gain_lo pd servo servo core
 
 * offset loop, return to both inputs
 Xoc outp outn filt filt in inr vdd vss ib_oc gain_lo pd oc_loop
