@@ -63,3 +63,96 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | One straight line through the offsets at 13 codes left 0.63 LSB at fast_hot (model bench) | The DAC's two signs run through separate mirrors, whose steps differ by about 4 % | The model has a step for each sign, which leaves 0.39 LSB |
 | The model's PRBS15 run took 2.5 minutes for 65.5 us (scratch deck, tt) | Evaluating a PWL source of 65 thousand points took most of each time step: a tenth of the pattern took 6.0 s, against 1.3 s with a pulse source of the same rate | The pattern is read by ngspice's file source, and the run takes about 13 s |
 | The model's sensitivity read 1.68 uA OMA at tt, from an output noise of 1.72 mV rms over its whole response against the transistors' 2.62 mV (scratch `.noise` of the transistors to 20 GHz, tt) | The transistors' input noise rises above the band (5.0 pA/rtHz at 251 MHz, 8.3 at 1 GHz) and their response falls more slowly than the model's two poles, while the noise fit matched only the rms up to 251 MHz | The input noise gains a term rising as f^2 above a corner `fh`. It is set, with the white density, so that both the in-band input rms and the whole-response output rms are the transistors'. The sensitivity became 2.57 uA at tt |
+
+## Supply feed and bandwidth margin
+
+Both inverters draw their current from one fed node, `vddi`, instead of from vdd. A standard-threshold PMOS
+(`xfeed`, 2000/0.35 um) feeds it and is held in saturation by a slow servo, so above the servo's crossover it is
+a current source and the supply's ripple no longer reaches the inverters' PMOS sources. About 20 pF of gate oxide
+from `vddi` to vss carries the inverters' ripple current there. Main and replica share `vddi`, so the node is a
+virtual ground for differential signals, and only the common mode loses its PMOS transconductance.
+
+The servo compares `vddi` with 0.9 vdd. Two dividers of repeated 0.35 um units put both taps near 0.6 vdd, where a
+degenerated lvt pair on one 10 uA unit of the ib_nc mirror compares them. Its output charges a 2 pF integrator,
+which drives a degenerated NMOS into a 1:100 mirror diode, and the diode's gate is the feed's gate. The diode and
+a 5 pF capacitor to vdd hold that gate to vdd at high frequency. The core's ports `servo` (the amplifier's
+output) and `control` (the integrator) break the loop for the stab bench, and the top cell ties them together.
+With `pd` high the feed's gate and the amplifier's mirror are pulled to vdd, the integrator to vss and the tail's
+gate to vss, and both dividers open at the top. A small inverter in the block makes the complement of `pd`.
+
+| Corner | `vddi` | Drop | Feed current | Servo phase margin | Servo settling after the ramp | Feed current from vdd, `pd` high | `vddi` within 10 mV after `pd` falls |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.621 V | 0.179 V | 2.37 mA | 83.5 deg | 0.74 us | 0.8 nA | 0.25 us |
+| slow_cold | 1.539 V | 0.171 V | 0.69 mA | 72.0 deg | 0.92 us | 0.01 nA | 0.30 us |
+| fast_hot | 1.704 V | 0.186 V | 4.45 mA | 88.9 deg | 0.32 us | 0.24 uA | 0.23 us |
+| ff_hot_high | 1.696 V | 0.194 V | 4.39 mA | 94.4 deg | 0.70 us | 0.24 uA | 0.31 us |
+
+The margins and settling times are `feed_pm_deg` and `feed_settle_us` from the stab and startup benches
+(`signoff sim ... --schematic`). The power-down figures come from a scratch copy of the supply deck with `pd`
+high until 10 us and the feed's vdd on its own source, averaged from 8 to 9.9 us. The 0.24 uA at 105 C is the
+leakage of the minimum-length PMOS switches of the reference divider and of the inverter.
+
+### Supply path
+
+On commit ba3a672 (the landed circuit with the supply bench) the supply bench gave the figures in the first
+column below, on the schematic with the wire estimates. A scratch copy of its deck gave each group of devices a
+supply source of its own and put the ripple on one group at a time. At slow_cold, fast_hot and ff_hot_high the
+inverters' PMOS sources carried 0.96 to 0.97 of the total at its worst frequency. Each inverter alone gave -0.3 to
++4.4 dB there, and what reached the output was their difference, set by the input imbalance. The NC cell's and
+the return's PMOS sources each gave -7 to -17 dB alone but cancelled between the two sides to within 2 % of the
+total. The post-amplifier's dividers and loads stayed below -46 dB, the wire estimates to vdd below -36 dB and
+the DAC below -77 dB. At tt the worst point lies near the offset loop's crossover, where every path cancels.
+
+| Corner | `supply_db` before | Inverters' share before | `supply_db` with the feed | Feed's share with the feed |
+| --- | --- | --- | --- | --- |
+| tt | -43.4 dB near 0.5 MHz | cancelled | -46.6 dB near 0.4 MHz | 0.58 |
+| slow_cold | -9.8 dB at 380 MHz | 0.97 | -29.2 dB at 690 MHz | 0.22 |
+| fast_hot | -16.0 dB at 400 MHz | 0.96 | -31.3 dB at 200 MHz | 0.95 |
+| ff_hot_high | -14.8 dB at 260 MHz | 0.97 | -28.9 dB at 150 MHz | 0.94 |
+
+Each `supply_db` is the worse of dark and the 20 uA mean, and each share is dark. With the feed, `vddi` follows
+vdd at -22 to -25 dB above 100 MHz at slow_cold. There the rest is shared by the wire estimates from `in` and
+`inr` to vdd and the residues of the NC and return sources. At fast_hot and ff_hot_high the feed still carries
+almost all that remains, between 150 and 200 MHz. At ff_hot_high `vddi` follows vdd at -7 to -9 dB from 10 to
+100 MHz and at -15 dB near 300 MHz (scratch AC). The feed's output conductance there is about 4.4 mS on a 0.19 V drop, against the inverters' 8 mS
+and a bypass that is not yet a short. A fourth bypass unit (27 pF) gave -29.4 dB at ff_hot_high and -30.5 dB at
+slow_cold in a scratch run, if more margin is wanted once the core is extracted.
+
+### Bandwidth margin at ff_hot_high
+
+With 12 fF added from each of `in` and `inr` to vss, the TIA outputs alone (out minus outr) reach 281 MHz at
+ff_hot_high (scratch AC), so the post-amplifier must stay flat past the band edge there. Its output filter was cut
+to about 140 fF (8 by 8 um), its level-shift capacitors were raised to 12 by 12 um, which lifts the divider
+slightly near the band edge, and its load dividers were lowered to 6.3 and 7.6 um. That cuts its gain from about
+2 to 1.6, which keeps the copy's pair in saturation over the PRBS. The feed itself costs no bandwidth: with an
+ideal source for `vddi` at 0, 0.15 and 0.2 V below vdd the bandwidth at ff_hot_high read 257.7, 259.1 and
+259.6 MHz (scratch AC with the landed post-amplifier).
+
+| Figure | tt | slow_cold | fast_hot | ff_hot_high |
+| --- | --- | --- | --- | --- |
+| `ac.bw_mhz` | 463.6 | 540.3 | 373.1 | 300.2 |
+| `ac.bw_mhz` with 12 fF more on `in` and `inr` (scratch) | | | | 293.6 |
+| `ac.peaking_db` | 1.07 | 1.19 | 0.96 | 0.97 |
+| `ac.zt_dbohm` | 82.7 | 85.0 | 79.7 | 83.1 |
+| `prbs.saturation_mv` | 133.6 | 73.1 | 124.7 | 48.8 |
+| `prbs.power_mw` | 8.64 | | | |
+| `model.sensitivity_ua` | 2.22 | 2.11 | 2.29 | |
+
+The table comes from `signoff sim signoff/welkin_rx.toml BENCH --corner CORNER --schematic` on the committed
+circuit. The price is in the model's sensitivity estimate, which moves from 1.85 to 2.22 uA OMA at tt on the
+schematic, because the output noise over the whole response stays near 1.87 mV while the gain falls. The TIA loops'
+phase margin at slow_cold falls from 68.1 to 59.9 deg (differential mode), because the inverters carry 0.34 mA each
+there instead of 0.78 mA. The untrimmed offset over the trim reach read 0.217 at slow_cold on ten schematic
+samples, against 0.189 before. The feed's devices come first in the netlist, so the later blocks draw other
+mismatch samples, and the nominal reach is 3.82 mV against 3.85 mV.
+
+| Failure | Cause | Fix |
+| --- | --- | --- |
+| The bypass and the integrator did nothing, and `vddi` sat at 160 to 210 Ohm from 30 to 300 MHz (scratch AC impedance of `vddi`, slow_cold) | Both MOS capacitors had their gate on vss and their drain on the node | Gate on the node, with source, drain and body on vss |
+| The servo's inputs settled 9 to 16 mV apart, so the drop read 0.19 to 0.20 V (scratch operating point, tt and slow_cold) | The standard-threshold PMOS mirror of the amplifier needed 1.37 V of Vsg at 5 uA, which left the reference-side pair device at 0.16 V of Vds | lvt PMOS mirror |
+| `vddi` followed vdd at +4.9 dB near 10 MHz (scratch AC, slow_cold), and the supply bench read -4.8 dB near 29 MHz at ff_hot_high | An undegenerated pair in weak inversion and a 0.66 pF integrator put the servo's crossover too close to the mirror diode's pole | 40k source resistors in the pair and about 2 pF of integrator, for a crossover of 0.4 to 1.2 MHz |
+| A long, narrow pair (1/8 um) left the tail at 33 mV and 3.4 uA instead of 10 uA (scratch operating point, slow_cold) | Taps at half of vdd and a pair in strong inversion | Taps near 0.6 vdd and a degenerated 4/2 um pair |
+| The servo's loop gain was 8 dB at 100 Hz at ff_hot_high (scratch Tian run) | The 4/1 um control device was in triode at 52 uA | A 16/1 um control device, for 17 dB |
+| With `pd` high the feed drew 9.5 uA from vdd at slow_cold and 2.4 uA at tt (scratch transient) | The reference tap floated to vdd once its divider opened at the bottom, and the pair conducted through its source resistors into the integrator, which `pd` holds at vss | Both dividers open at the top and the amplifier's mirror is pulled to vdd, for at most 0.24 uA |
+| A 3000 um feed left ff_hot_high at -26.3 dB and cut the servo's margin at slow_cold to 63 deg (supply bench and scratch Tian run) | At a fixed drop the feed's output conductance follows its current, not its width | 2000 um, and 5 pF from the feed's gate to vdd, which gave 1.5 dB |
+| A 14.5 um level-shift capacitor alone gave 301 MHz at ff_hot_high but -14.4 mV of saturation margin on the copy's pair (prbs, ff_hot_high) | The lift overshoots the outputs on each edge, and the copy's pair sees the whole output swing | Lower load dividers, a gain near 1.6 and a 12 um capacitor, for 48.8 mV |
