@@ -74,7 +74,7 @@ xrpairsense pairsense_s tail vss sky130_fd_pr__res_high_po w=0.35 l=40
 xloadin mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xloadout servo mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* power down: feed gate and servo mirror to vdd, integrator to vss
+* power down, feed gate and servo mirror to vdd, integrator to vss
 xgateoff gate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirroroff mirror pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcontroloff control pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -124,7 +124,7 @@ With 12 fF added from each of `in` and `inr` to vss, the TIA outputs alone (out 
 ff_hot_high (scratch AC), so the post-amplifier must stay flat past the band edge there. Its output filter was cut
 to about 140 fF (8 by 8 um), its level-shift capacitors were raised to 12 by 12 um, which lifts the divider
 slightly near the band edge, and its load dividers were lowered to 6.3 and 7.6 um. That cuts its gain from about
-2 to 1.6, which keeps the copy's pair in saturation over the PRBS. The feed itself costs no bandwidth: with an
+2 to 1.6, which keeps the copy's pair in saturation over the PRBS. The feed itself costs no bandwidth. With an
 ideal source for `vddi` at 0, 0.15 and 0.2 V below vdd the bandwidth at ff_hot_high read 257.7, 259.1 and
 259.6 MHz (scratch AC with the landed post-amplifier).
 
