@@ -8,7 +8,7 @@ xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15
 * feed and its mirror diode, 100 to 1
 * The feed carries 0.6 to 4.4 mA and keeps Vds above Vdsat at ff_hot_high on the 0.19 V drop. It is
 * standard-threshold at L = 0.35 um because it leaks about 3 nA at 105 C when down, where an lvt device or
-* L = 0.15 um leaks tens of microamps.
+* L = 0.15 um leaks 0.1 mA or more.
 xfeed vddi gate vdd vdd sky130_fd_pr__pfet_01v8 w=2000 l=0.35 nf=100 ad=580 as=580 pd=2060 ps=2060
 xdiode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
