@@ -4,16 +4,22 @@
 
 .subckt core in inr fb fbr out outr vdd vss ib_nc gain_lo pd
 
+* temporary pd header
+* High threshold, because a standard 480/0.15 PMOS leaks 36 uA at ff and 105 C with the supply across it,
+* against 2.6 uA here. About 4 Ohm on, 20 mV at the fast corners' 5.5 mA.
+XMhead vddi pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1000 l=0.15 nf=100
++ ad=290 as=290 pd=2058 ps=2058
+
 * main and replica TIA
-Xmain in fb out vdd vdd vss gain_lo pd tia
-Xreplica inr fbr outr vdd vdd vss gain_lo pd tia
+Xmain in fb out vddi vdd vss gain_lo pd tia
+Xreplica inr fbr outr vddi vdd vss gain_lo pd tia
 
 * photodiode dummy
 * About 200 fF, matching the diode.
 XCdummy inr vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * negative capacitance
-Xnc in inr vdd vss ib_nc nc_cell
+Xnc in inr vdd vss ib_nc pd nc_cell
 
 * wire estimate
 * From the extraction of the landed drawing, with inr balanced to in. Removed once the core is drawn again.

@@ -1,5 +1,5 @@
 * Negative-capacitance cell
-.subckt nc_cell in inr vdd vss ib_nc
+.subckt nc_cell in inr vdd vss ib_nc pd
 
 * cross-coupled pair
 * Wide enough to run in weak inversion at 20 uA, so the sources stay near 0.16 V at slow_cold.
@@ -42,5 +42,26 @@ XRsa vdd rsa vss sky130_fd_pr__res_high_po_1p41 l=96.23
 XMsb inr pbias rsb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2
 + ad=2.32 as=2.32 pd=9.2 ps=9.2
 XRsb vdd rsb vss sky130_fd_pr__res_high_po_1p41 l=96.23
+
+* power-down
+* The reference is taken to vss at its pin, which turns off the tails and the PMOS reference sink,
+* and pbias is lifted to vdd so that the sources cannot feed the inputs. Both act on bias nodes only,
+* so nothing is added in series with the pair or its sources.
+
+* complement of pd
+XMinv_n awake pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMinv_p awake pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference to vss
+* About 1 kOhm on, so the 10 uA leaves ib_nc near 10 mV.
+XMpd_ref ib_nc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pbias to vdd
+* High threshold, for picoamperes of leakage into the reference at 105 C.
+XMpd_pbias pbias awake vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends nc_cell

@@ -14,4 +14,19 @@ XMp out in vddi vddi sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12
 XRf1 fb rf_mid vss sky130_fd_pr__res_high_po_1p41 l=21.375
 XRf2 rf_mid out vss sky130_fd_pr__res_high_po_1p41 l=21.375
 
+* power-down feedback path
+* With the inverter's PMOS cut, Rf alone cannot carry the photocurrent, so this path takes it to the
+* inverter's NMOS and 1 mA leaves the input near 0.8 V. The switch sits on the fb side, where its
+* drain junction (about 1.6 fF) is all that the input sees in use, and its resistor on the out side.
+XMpd fb pd pd_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRpd pd_mid out vss sky130_fd_pr__res_high_po_5p73 l=2
+
+* input clamp
+* Off at the high-gain swing (fb at most about 0.2 V above out). With 1 mA in the high-gain mode it
+* holds the input near 1.46 V at slow_cold, below vdd. Its gate-source overlap is feedback capacitance,
+* multiplied by the inverter's gain, so it is kept as narrow as that margin allows.
+XMclamp fb fb out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+
 .ends tia
