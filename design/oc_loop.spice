@@ -66,6 +66,26 @@ xrpret vdd pret_s vss sky130_fd_pr__res_high_po w=1.41 l=150.65
 xpretr retr pbias pretr_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 xrpretr vdd pretr_s vss sky130_fd_pr__res_high_po w=1.41 l=150.65
 
+* power-down
+* The reference is taken to vss at its pin and both PMOS bias nodes are lifted to vdd, which turns off
+* the OTA, the sinks and the sources, and any path biased from these nodes. The filter is held at vss,
+* so that a wake starts from the same state as a supply ramp.
+
+* complement of pd
+xinv_n awake pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv_p awake pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference to vss, bias nodes to vdd
+* The pull-ups are high-threshold, for picoamperes of leakage into the bias branches at 105 C.
+xpd_ref ib_oc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_pbias pbias awake vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_tbias tbias awake vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* filter to vss
+* Long and narrow, because its leakage at 105 C lands in the filter and must stay far below one trim
+* LSB (about 1.5 nA). It still empties the filter in about 0.2 us.
+xpd_filt filt pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * wire estimate
 Cwire_ret ret vss 20f
 * wire estimate
