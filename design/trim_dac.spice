@@ -18,6 +18,12 @@ xnref8 ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.5
 xnref9 ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnref10 ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* power-down
+* Taking the reference to vss turns off every bit unit, so no mirror carries current whatever the code.
+* Nothing is added on the mirrors themselves, where picoamperes of leakage would move the weights.
+* Long, so its leakage at 105 C stays far below the 1 uA reference, which it still holds within 15 mV of vss.
+xpd_ref ib_dac pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * bit 0, 1 units steered to sum or to vdd
 xnu0_1 nb0 ib_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsn0 sum trim_m0 nb0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
