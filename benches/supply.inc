@@ -23,8 +23,11 @@ Rtrim_m1 drive_m1 trim_m1 1k
 Rtrim_m0 drive_m0 trim_m0 1k
 
 * mode pins through the driver's resistance, both low unless altered
-.param gain_lo_level=0 pd_level=0
-Vgain_lo drive_gain_lo 0 dc {gain_lo_level*vdd}
+* gain_lo takes its other level from gain_lo_from to gain_lo_until, with 1 ns edges. The defaults lie
+* past the end of every run, so the pin is static unless a deck moves them.
+.param gain_lo_level=0 pd_level=0 gain_lo_from=1 gain_lo_until=2
+Vgain_lo drive_gain_lo 0 dc {gain_lo_level*vdd} pwl(0 {gain_lo_level*vdd} {gain_lo_from} {gain_lo_level*vdd}
++ {gain_lo_from+1n} {(1-gain_lo_level)*vdd} {gain_lo_until} {(1-gain_lo_level)*vdd} {gain_lo_until+1n} {gain_lo_level*vdd})
 Vpd drive_pd 0 dc {pd_level*vdd}
 Rgain_lo drive_gain_lo gain_lo 1k
 Rpd drive_pd pd 1k
