@@ -61,9 +61,10 @@ model-check: model
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-check
 	@cat build/signoff/model-check/spec/model/$(CORNER)/comparison.txt
 
-# regenerate the PRBS7 photocurrent source
+# regenerate the PRBS7 photocurrent sources
 prbs:
 	tclsh scripts/prbs7_pwl.tcl benches/prbs7.inc
+	tclsh scripts/modechange_pwl.tcl benches/modechange.inc
 
 # each block's benches at the corner crossings, written to doc/crossings.md
 crossings: core-gds model
