@@ -63,3 +63,22 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | One straight line through the offsets at 13 codes left 0.63 LSB at fast_hot (model bench) | The DAC's two signs run through separate mirrors, whose steps differ by about 4 % | The model has a step for each sign, which leaves 0.39 LSB |
 | The model's PRBS15 run took 2.5 minutes for 65.5 us (scratch deck, tt) | Evaluating a PWL source of 65 thousand points took most of each time step: a tenth of the pattern took 6.0 s, against 1.3 s with a pulse source of the same rate | The pattern is read by ngspice's file source, and the run takes about 13 s |
 | The model's sensitivity read 1.68 uA OMA at tt, from an output noise of 1.72 mV rms over its whole response against the transistors' 2.62 mV (scratch `.noise` of the transistors to 20 GHz, tt) | The transistors' input noise rises above the band (5.0 pA/rtHz at 251 MHz, 8.3 at 1 GHz) and their response falls more slowly than the model's two poles, while the noise fit matched only the rms up to 251 MHz | The input noise gains a term rising as f^2 above a corner `fh`. It is set, with the white density, so that both the in-band input rms and the whole-response output rms are the transistors'. The sensitivity became 2.57 uA at tt |
+
+## Power-down and mode changes
+
+With `pd` high, each block takes its own bias reference to vss at the pin and lifts its PMOS bias nodes to vdd,
+so the references still flow in and leave through vss. The post-amplifier opens every resistor path from vdd at
+its supply end, and rests with outp at vss and outn at vdd. Both inverters are cut on their PMOS side, for now by a
+temporary header in the core, and an lvt switch with about 190 Ohm closes a feedback path in each TIA, so that 1 mA
+of light leaves the input between 0.76 and 0.91 V over the corners (`powerdown` bench). A diode-connected
+standard-threshold NMOS from `fb` to `out` in each TIA clamps the input in the high-gain mode, at 1.46 V with 1 mA
+at slow_cold (`modechange` bench). On the input in use, the power-down switch adds about 1.6 fF of drain junction
+and the clamp about 2.2 fF, of which 0.7 fF is gate-source overlap to `out`. Because that overlap is feedback
+capacitance, the clamp costs 1.5 % of bandwidth at ff_hot_high (258.1 to 254.3 MHz on the `ac` bench) and the
+power-down switch 0.2 %.
+
+| Failure | Cause | Fix |
+| --- | --- | --- |
+| A 480/0.15 pfet_01v8 header leaked 36 uA, and a 480/0.35 pfet_01v8_lvt header 168 uA, with the supply across them (scratch device deck, ff at 105 C and 1.89 V) | Short standard and lvt PMOS leak about 75 and 3500 nA per 10 um there | The header and every PMOS switch from vdd are pfet_01v8_hvt, about 26 pA per um. The header is 1000/0.15 (about 4 Ohm), and the macro draws under 0.5 uA while down (`powerdown`, every corner) |
+| `powerdown_current` was reported as not measured (`powerdown`, slow_cold) | Its value there, 0.019 uA, looked to the sign-off like a figure printed without its unit's prefix | The bench lists `pd_current_ua` in `as_printed` |
+| The settling and the recovery both read as never reached (`modechange`, tt) | Each was judged up to the end of its 20 us window, where the next PRBS7 burst had already begun and the output carried data | Each burst now starts exactly 20 us after its event, and the judgement ends there |
