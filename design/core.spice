@@ -6,7 +6,7 @@
 
 * temporary pd header
 * High threshold, because a standard 480/0.15 PMOS leaks 36 uA at ff and 105 C with the supply across it,
-* against 2.6 uA here. About 4 Ohm on, 20 mV at the fast corners' 5.5 mA.
+* against about 26 nA here. About 4 Ohm on, 20 mV at the fast corners' 5.5 mA.
 XMhead vddi pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1000 l=0.15 nf=100
 + ad=290 as=290 pd=2058 ps=2058
 

@@ -79,6 +79,6 @@ power-down switch 0.2 %.
 
 | Failure | Cause | Fix |
 | --- | --- | --- |
-| A 480/0.15 pfet_01v8 header leaked 36 uA, and a 480/0.35 pfet_01v8_lvt header 168 uA, with the supply across them (scratch device deck, ff at 105 C and 1.89 V) | Short standard and lvt PMOS leak about 75 and 3500 nA per 10 um there | The header and every PMOS switch from vdd are pfet_01v8_hvt, about 26 pA per um. The header is 1000/0.15 (about 4 Ohm), and the macro draws under 0.5 uA while down (`powerdown`, every corner) |
+| A 480/0.15 pfet_01v8 header leaked 36 uA, and a 480/0.35 pfet_01v8_lvt header 168 uA, with the supply across them (scratch device deck, ff at 105 C and 1.89 V) | Short standard and lvt PMOS leak about 75 and 350 nA per um there | The header and every PMOS switch from vdd are pfet_01v8_hvt, about 26 pA per um. The header is 1000/0.15 (about 4 Ohm), and the macro draws under 0.5 uA while down (`powerdown`, every corner) |
 | `powerdown_current` was reported as not measured (`powerdown`, slow_cold) | Its value there, 0.019 uA, looked to the sign-off like a figure printed without its unit's prefix | The bench lists `pd_current_ua` in `as_printed` |
 | The settling and the recovery both read as never reached (`modechange`, tt) | Each was judged up to the end of its 20 us window, where the next PRBS7 burst had already begun and the output carried data | Each burst now starts exactly 20 us after its event, and the judgement ends there |
