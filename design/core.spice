@@ -17,7 +17,7 @@ Xfeed vddi vdd vss ib_nc pd servo control feed
 XCdummy inr vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * negative capacitance
-Xnc in inr vdd vss ib_nc nc_cell
+Xnc in inr vdd vss ib_nc pd nc_cell
 
 * wire estimate
 * From the extraction of the landed drawing, with inr balanced to in. Removed once the core is drawn again.

@@ -156,3 +156,22 @@ mismatch samples, and the nominal reach is 3.82 mV against 3.85 mV.
 | With `pd` high the feed drew 9.5 uA from vdd at slow_cold and 2.4 uA at tt (scratch transient) | The reference tap floated to vdd once its divider opened at the bottom, and the pair conducted through its source resistors into the integrator, which `pd` holds at vss | Both dividers open at the top and the amplifier's mirror is pulled to vdd, for at most 0.24 uA |
 | A 3000 um feed left ff_hot_high at -26.3 dB and cut the servo's margin at slow_cold to 63 deg (supply bench and scratch Tian run) | At a fixed drop the feed's output conductance follows its current, not its width | 2000 um, and 5 pF from the feed's gate to vdd, which gave 1.5 dB |
 | A 14.5 um level-shift capacitor alone gave 301 MHz at ff_hot_high but -14.4 mV of saturation margin on the copy's pair (prbs, ff_hot_high) | The lift overshoots the outputs on each edge, and the copy's pair sees the whole output swing | Lower load dividers, a gain near 1.6 and a 12 um capacitor, for 48.8 mV |
+
+## Power-down and mode changes
+
+With `pd` high, each block takes its own bias reference to vss at the pin and lifts its PMOS bias nodes to vdd,
+so the references still flow in and leave through vss. The post-amplifier opens every resistor path from vdd at
+its supply end, and rests with outp at vss and outn at vdd. Both inverters are cut on their PMOS side, for now by a
+temporary header in the core, and an lvt switch with about 190 Ohm closes a feedback path in each TIA, so that 1 mA
+of light leaves the input between 0.76 and 0.91 V over the corners (`powerdown` bench). A diode-connected
+standard-threshold NMOS from `fb` to `out` in each TIA clamps the input in the high-gain mode, at 1.46 V with 1 mA
+at slow_cold (`modechange` bench). On the input in use, the power-down switch adds about 1.6 fF of drain junction
+and the clamp about 2.2 fF, of which 0.7 fF is gate-source overlap to `out`. Because that overlap is feedback
+capacitance, the clamp costs 1.5 % of bandwidth at ff_hot_high (258.1 to 254.3 MHz on the `ac` bench) and the
+power-down switch 0.2 %.
+
+| Failure | Cause | Fix |
+| --- | --- | --- |
+| A 480/0.15 pfet_01v8 header leaked 36 uA, and a 480/0.35 pfet_01v8_lvt header 168 uA, with the supply across them (scratch device deck, ff at 105 C and 1.89 V) | Short standard and lvt PMOS leak about 75 and 350 nA per um there | The header and every PMOS switch from vdd are pfet_01v8_hvt, about 26 pA per um. The header is 1000/0.15 (about 4 Ohm), and the macro draws under 0.5 uA while down (`powerdown`, every corner) |
+| `powerdown_current` was reported as not measured (`powerdown`, slow_cold) | Its value there, 0.019 uA, looked to the sign-off like a figure printed without its unit's prefix | The bench lists `pd_current_ua` in `as_printed` |
+| The settling and the recovery both read as never reached (`modechange`, tt) | Each was judged up to the end of its 20 us window, where the next PRBS7 burst had already begun and the output carried data | Each burst now starts exactly 20 us after its event, and the judgement ends there |
