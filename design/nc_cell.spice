@@ -49,8 +49,8 @@ XRsb vdd rsb vss sky130_fd_pr__res_high_po_1p41 l=96.23
 * so nothing is added in series with the pair or its sources.
 
 * complement of pd
-XMinv_n awake pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMinv_n awake pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinv_p awake pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 

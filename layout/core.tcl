@@ -4,7 +4,6 @@ set cell core
 set output build/layout/core.gds
 source layout/draw.tcl
 
-
 load core -silent
 select top cell
 edit
@@ -49,7 +48,20 @@ set vdd_rail [ringy pfet 5 $pmos_y top]
 set vss_inverter [expr {$vss_inverter - 0.1}]
 set vdd_rail [expr {$vdd_rail + 0.1}]
 wire metal1 0.43 -9.5 $vss_inverter 41.5 $vss_inverter
-wire metal1 0.43 -22.0 $vdd_rail 63.0 $vdd_rail
+
+# supply rails over the PMOS rings
+# The inverters' sources and wells are on vddi, fed from the supply feed, and the NC sources beside them on vdd.
+wire metal1 0.43 -28.0 $vdd_rail -2.0 $vdd_rail
+wire metal1 0.43 -1.0 $vdd_rail 33.0 $vdd_rail
+wire metal1 0.43 34.0 $vdd_rail 63.0 $vdd_rail
+
+# vddi strap over the inverter rail
+wire metal4 2.0 -1.0 $vdd_rail 33.0 $vdd_rail
+foreach {column x m gate drain} $inverter {
+    foreach offset {-1.0 0.0 1.0} {
+        via 1 4 [expr {$x + $offset}] $vdd_rail
+    }
+}
 
 # output buses above the PMOS row
 wire metal3 0.4 6.8 57.0 25.2 57.0
@@ -264,6 +276,185 @@ via 1 2 -20.5 5.615
 wire metal2 0.3 -20.5 5.615 -20.5 [expr {$rf_ring - 0.1}]
 via 1 2 -20.5 [expr {$rf_ring - 0.1}]
 
+puts "core: feedback switches and clamps"
+
+# switched feedback paths and input clamp of one TIA, mirrored for the replica
+# m is +1 for the main side (left) and -1 for the replica (right), so x = cx + m dx mirrors about
+# x = 16. The three switches stand in a column between an input trunk (inner side) and an output
+# trunk (outer side), with the two resistors and the compensation capacitor outside the column.
+proc feedback_paths {name cx m fb_route} {
+    set fb_x [expr {$cx + 3.2 * $m}]
+    set out_x [expr {$cx - 2.83 * $m}]
+    set vss_x [expr {$cx - 2.2 * $m}]
+    set gate_x [expr {$cx + 1.8 * $m}]
+    set gain_x [expr {$cx + 2.4 * $m}]
+    set orientation [expr {$m < 0 ? "h" : 0}]
+
+    # clamp, diode-connected from the input to the output
+    mos xclamp$name sky130_fd_pr__nfet_01v8 3 0.15 1 $cx 63.0 \
+        [list 62.4 $fb_x] [list 63.6 $out_x] {bottom} $gate_x $m
+    wire metal1 0.3 $gate_x [gatey nfet 3 63.0 bottom] $gate_x 62.4
+    via 1 2 $gate_x 62.4
+
+    # A short single finger has its gate contact at the bottom, and the generator leaves a small
+    # metal1 pad above it, which is widened to the minimum area.
+    foreach {w y} {3 63.0 4 70.0} {
+        set pad_y [gatey nfet $w $y top]
+        rect metal1 [expr {$cx - 0.3}] [expr {$pad_y - 0.115}] [expr {$cx + 0.3}] [expr {$pad_y + 0.17}]
+    }
+
+    # power-down switch
+    mos xpd$name sky130_fd_pr__nfet_01v8_lvt 4 0.15 1 $cx 70.0 \
+        [list 69.2 $fb_x] [list 70.8 [expr {$cx - 12.0 * $m}]] {bottom} $gate_x $m
+    wire metal1 0.3 $gate_x [gatey nfet 4 70.0 bottom] $gate_x 73.0
+    via 1 4 $gate_x 73.0
+    wire metal4 0.4 $gate_x 73.0 $gate_x 90.0
+    via 2 4 $gate_x 90.0
+
+    # low-gain switch, its drain shared by both fingers on the input
+    mos xlo$name sky130_fd_pr__nfet_03v3_nvt 3 0.5 2 $cx 77.0 \
+        [list 77.9 [expr {$cx - 6.0 * $m}]] [list 76.1 $fb_x] {top bottom} $gain_x $m
+    via 1 3 $gain_x [gatey nfet 3 77.0 top]
+    wire metal3 0.4 $gain_x [gatey nfet 3 77.0 top] $gain_x 88.0
+
+    # input and output trunks
+    wire metal3 0.4 $fb_x $fb_route $fb_x 76.1
+    foreach y [list $fb_route 62.4 69.2 76.1] {
+        via 2 3 $fb_x $y
+    }
+    wire metal3 0.4 $out_x 63.6 $out_x 80.2
+    via 2 3 $out_x 63.6
+
+    # rings to a vss line beside the column
+    wire metal1 0.3 $vss_x 58.065 $vss_x [ringy nfet 3 77.0 top]
+    foreach {w y ring} {3 63.0 0.785  4 70.0 0.785  3 77.0 0.965} {
+        foreach sign {-1 1} {
+            set ring_y [expr {$y + $sign * ($w / 2.0 + $ring)}]
+            rect metal1 $cx [expr {$ring_y - 0.115}] $vss_x [expr {$ring_y + 0.115}]
+        }
+    }
+
+    # low-gain resistor, lo_mid at the top and the output at the bottom
+    set lo_x [expr {$cx - 6.0 * $m}]
+    lassign [resistor xrlo$name sky130_fd_pr__res_high_po_2p85 10.95 $lo_x 79.66] low high ring
+    via 1 2 $lo_x $high
+    via 1 3 $lo_x $low
+    wire metal3 0.4 $lo_x $low $out_x $low
+    rect metal1 [expr {$lo_x + 1.9 * $m}] [expr {$ring - 0.115}] [expr {$vss_x + 0.15 * $m}] [expr {$ring + 0.115}]
+
+    # power-down resistor, pd_mid at the top and the output at the bottom
+    set pd_x [expr {$cx - 12.0 * $m}]
+    lassign [resistor xrpd$name sky130_fd_pr__res_high_po_5p73 2 $pd_x 72.5625] low high ring
+    via 1 2 $pd_x $high
+    via 1 3 $pd_x $low
+    wire metal3 0.4 $pd_x $low $out_x $low
+    rect metal1 [expr {$pd_x + 3.3 * $m}] [expr {$ring - 0.115}] [expr {$lo_x - 1.9 * $m}] [expr {$ring + 0.115}]
+
+    # compensation capacitor across the low-gain resistor, top plate on lo_mid
+    place xclo$name sky130_fd_pr__cap_mim_m3_1 {w 5 l 5} $lo_x 86.0 $orientation
+    via 1 4 $lo_x 77.9
+    wire metal4 0.6 $lo_x 77.9 $lo_x 85.0
+    wire metal4 0.48 $out_x 86.0 $out_x 80.2
+    via 3 4 $out_x 80.2
+}
+
+# input routes from the lower Rf ends out to each side's trunk
+set fb_route 61.0
+via 1 2 $rf_x(xrfa1) $rf_low
+wire metal2 0.3 $rf_x(xrfa1) $rf_low $rf_x(xrfa1) $fb_route
+wire metal2 0.3 $rf_x(xrfa1) $fb_route -6.8 $fb_route
+via 1 2 $rf_x(xrfb1) $rf_low
+wire metal2 0.3 $rf_x(xrfb1) $rf_low $rf_x(xrfb1) $fb_route
+wire metal2 0.3 $rf_x(xrfb1) $fb_route 38.8 $fb_route
+feedback_paths a -10.0 1 $fb_route
+feedback_paths b 42.0 -1 $fb_route
+
+# outputs out to the trunks
+wire metal3 0.4 -12.83 63.6 -12.83 57.0
+wire metal3 0.4 -12.83 57.0 6.8 57.0
+wire metal3 0.4 44.83 63.6 44.83 55.0
+wire metal3 0.4 44.83 55.0 23.2 55.0
+
+# vss rail under the Rf row, out to the replica side
+wire metal1 0.43 27.0 [expr {$rf_ring - 0.1}] 46.0 [expr {$rf_ring - 0.1}]
+
+# gain_lo and pd buses above the Rf row
+wire metal3 0.4 -7.6 88.0 39.6 88.0
+wire metal2 0.4 -23.0 90.0 64.0 90.0
+
+# vdd risers at both sides, joined above the buses
+foreach x {-28.0 60.0} {
+    via 1 3 $x $vdd_rail
+    wire metal3 0.6 $x $vdd_rail $x 94.0
+}
+wire metal3 0.6 -28.0 94.0 60.0 94.0
+
+puts "core: power-down of the NC cell"
+
+# complement of pd and the pbias pull-up, beside the main NC source
+mos xminv_n sky130_fd_pr__nfet_01v8 1 0.15 1 -7.5 40.0 "" "" {bottom} -9.1
+mos xminv_p sky130_fd_pr__pfet_01v8_hvt 1 0.15 1 -7.5 44.5 "" "" {bottom} -9.1
+mos xmpd_pbias sky130_fd_pr__pfet_01v8_hvt 1 0.15 1 -4.0 44.5 "" "" {bottom} -5.6
+foreach {x y device} {-7.5 40.0 nfet  -7.5 44.5 pfet  -4.0 44.5 pfet} {
+    set pad_y [gatey $device 1 $y top]
+    rect metal1 [expr {$x - 0.3}] [expr {$pad_y - 0.115}] [expr {$x + 0.3}] [expr {$pad_y + 0.17}]
+}
+
+# pd to both gates and out to the pd trunk
+wire metal1 0.3 -9.1 [gatey nfet 1 40.0 bottom] -9.1 [gatey pfet 1 44.5 bottom]
+via 1 3 -9.1 41.5
+wire metal3 0.4 -9.1 41.5 -23.0 41.5
+via 3 4 -23.0 41.5
+
+# awake from both drains to the pull-up's gate
+via 1 2 -7.26 40.3
+via 1 2 -7.26 44.2
+wire metal2 0.3 -7.26 40.3 -7.26 44.2
+via 1 2 -5.6 [gatey pfet 1 44.5 bottom]
+wire metal2 0.3 -5.6 [gatey pfet 1 44.5 bottom] -7.26 [gatey pfet 1 44.5 bottom]
+
+# inverter source and ring to the vss rail
+via 1 2 -7.74 39.7
+via 1 2 -7.74 [ringy nfet 1 40.0 bottom]
+wire metal2 0.3 -7.74 39.7 -7.74 $vss_inverter
+via 1 2 -7.74 $vss_inverter
+
+# PMOS sources and wells to the vdd rail
+via 1 2 -7.74 44.8
+via 1 2 -4.24 44.8
+wire metal2 0.3 -4.24 44.8 -9.4 44.8
+foreach x {-7.74 -4.24} {
+    via 1 2 $x [ringy pfet 1 44.5 top]
+    wire metal2 0.3 $x 44.8 $x [ringy pfet 1 44.5 top]
+}
+via 2 3 -9.4 44.8
+wire metal3 0.4 -9.4 44.8 -9.4 $vdd_rail
+via 1 3 -9.4 $vdd_rail
+
+# pull-up drain to pbias
+via 1 3 -3.76 44.2
+wire metal3 0.4 -3.76 44.2 -3.76 46.4
+via 3 4 -3.76 46.4
+wire metal4 0.4 -3.76 46.4 -3.76 $pbias_y
+
+# reference to vss at the pin
+mos xmpd_ref sky130_fd_pr__nfet_01v8 1 0.15 1 -6.2 12.0 "" "" {bottom} -7.6
+set pad_y [gatey nfet 1 12.0 top]
+rect metal1 -6.5 [expr {$pad_y - 0.115}] -5.9 [expr {$pad_y + 0.17}]
+wire metal1 0.23 -6.6 $ib_nc_y 0.4 $ib_nc_y
+via 1 2 -6.44 12.3
+wire metal2 0.3 -6.44 12.3 -6.44 $ib_nc_y
+via 1 2 -6.44 $ib_nc_y
+via 1 2 -5.96 11.7
+wire metal2 0.3 -5.96 11.7 -5.96 $vss_tail
+via 1 2 -5.96 $vss_tail
+via 1 2 -5.96 [ringy nfet 1 12.0 bottom]
+via 1 3 -7.6 [gatey nfet 1 12.0 bottom]
+wire metal3 0.4 -7.6 [gatey nfet 1 12.0 bottom] -23.0 [gatey nfet 1 12.0 bottom]
+via 3 4 -23.0 [gatey nfet 1 12.0 bottom]
+wire metal4 0.4 -23.0 [gatey nfet 1 12.0 bottom] -23.0 90.0
+via 2 4 -23.0 90.0
+
 # ports
 port in metal3 10.0 $in_y
 port inr metal3 22.0 $inr_y
@@ -271,7 +462,9 @@ port fb metal1 $rf_x(xrfa1) $rf_low
 port fbr metal1 $rf_x(xrfb1) $rf_low
 port out metal3 16.0 57.0
 port outr metal3 16.0 55.0
-port vdd metal1 16.0 $vdd_rail
+port vdd metal1 -25.0 $vdd_rail
+port gain_lo metal3 16.0 88.0
+port pd metal2 16.0 90.0
 port vss metal1 16.0 5.615
 port ib_nc metal1 16.0 $ib_nc_y
 
