@@ -37,4 +37,28 @@ test coupling-suffix "scale suffixes are read" -body {
     lmap text {2.2p 3meg 1e-15 4m} {format %.3e [coupling::number $text]}
 } -result {2.200e-12 3.000e+06 1.000e-15 4.000e-03}
 
+test coupling-node "every capacitor touching a net adds up once" -body {
+    format %.3e [coupling::node [file join $cases coupling.spice] out]
+} -result 1.400e-14
+
+test coupling-node-mim "a MIM to vss counts at the typical area capacitance" -body {
+    format %.4e [coupling::node [file join $cases coupling_mim.spice] inr]
+} -result 2.1200e-13
+
+test coupling-node-mim-signal "a MIM between two signal nets is not counted" -body {
+    format %.3e [coupling::node [file join $cases coupling_mim.spice] fb]
+} -result 1.000e-15
+
+test coupling-node-self "a net with only its own capacitors reads them" -body {
+    format %.3e [coupling::node [file join $cases coupling_mim.spice] in]
+} -result 1.100e-14
+
+test coupling-node-missing "a net that is not in the netlist fails" -body {
+    coupling::node [file join $cases coupling_mim.spice] inx
+} -returnCodes error -match glob -result "net inx is not in*"
+
+test coupling-node-garbled-mim "a MIM without its length fails" -body {
+    coupling::node [file join $cases coupling_mim_garbled.spice] inr
+} -returnCodes error -match glob -result "MIM capacitor without w and l*"
+
 cleanupTests
