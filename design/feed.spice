@@ -20,10 +20,10 @@ xgatecap vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=46.4 as=46.4
 * control current into the diode, 6 to 45 uA
 * Degenerated, so that its transconductance and the servo's crossover hold over the corners.
 xcontrol gate control control_s vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xrcontrol control_s vss vss sky130_fd_pr__res_high_po w=1.41 l=28.65
+xrcontrol control_s vss vss sky130_fd_pr__res_high_po_1p41 l=28.65
 
 * servo integrator, about 2 pF
-xccontrol vss control vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=15 ad=17.4 as=17.4 pd=129 ps=129
+xccontrol vss control vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=3 ad=11.6 as=11.6 pd=81.2 ps=81.2
 
 * bypass, about 20 pF of gate oxide
 * Above the servo's crossover the feed is a current source, and this carries the inverters' ripple current.
@@ -37,26 +37,26 @@ xbypass3 vss vddi vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=58 as=58 pd
 * servo's tail its headroom at slow_cold. The switches at the top open both dividers when down, so that
 * neither tap can hold a pair device on.
 xsensesw vddi pd sensetop0 vddi sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsensetop1 sensetop0 sensetop1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xsensetop2 sensetop1 sensetop2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xsensetop3 sensetop2 sense vss sky130_fd_pr__res_high_po w=0.35 l=40
-xsensebot1 sense sensebot1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xsensebot2 sensebot1 sensebot2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xsensebot3 sensebot2 sensebot3 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xsensebot4 sensebot3 sensebot4 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xsensebot5 sensebot4 sensebot5 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xsensebot6 sensebot5 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+xsensetop1 sensetop0 sensetop1 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsensetop2 sensetop1 sensetop2 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsensetop3 sensetop2 sense vss sky130_fd_pr__res_high_po_0p35 l=40
+xsensebot1 sense sensebot1 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsensebot2 sensebot1 sensebot2 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsensebot3 sensebot2 sensebot3 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsensebot4 sensebot3 sensebot4 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsensebot5 sensebot4 sensebot5 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsensebot6 sensebot5 vss vss sky130_fd_pr__res_high_po_0p35 l=40
 xrefsw vdd pd reftop0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreftop1 reftop0 reftop1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xreftop2 reftop1 reftop2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xreftop3 reftop2 reftop3 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xreftop4 reftop3 reference vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrefbot1 reference refbot1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrefbot2 refbot1 refbot2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrefbot3 refbot2 refbot3 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrefbot4 refbot3 refbot4 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrefbot5 refbot4 refbot5 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrefbot6 refbot5 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+xreftop1 reftop0 reftop1 vss sky130_fd_pr__res_high_po_0p35 l=40
+xreftop2 reftop1 reftop2 vss sky130_fd_pr__res_high_po_0p35 l=40
+xreftop3 reftop2 reftop3 vss sky130_fd_pr__res_high_po_0p35 l=40
+xreftop4 reftop3 reference vss sky130_fd_pr__res_high_po_0p35 l=40
+xrefbot1 reference refbot1 vss sky130_fd_pr__res_high_po_0p35 l=40
+xrefbot2 refbot1 refbot2 vss sky130_fd_pr__res_high_po_0p35 l=40
+xrefbot3 refbot2 refbot3 vss sky130_fd_pr__res_high_po_0p35 l=40
+xrefbot4 refbot3 refbot4 vss sky130_fd_pr__res_high_po_0p35 l=40
+xrefbot5 refbot4 refbot5 vss sky130_fd_pr__res_high_po_0p35 l=40
+xrefbot6 refbot5 vss vss sky130_fd_pr__res_high_po_0p35 l=40
 
 * bias, one 10 uA unit of the ib_nc mirror, switched off when down
 xbiaspass ib_nc pdb bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,12 +65,16 @@ xtail tail bias tail_s vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64
 xrtail tail_s vss vss sky130_fd_pr__res_high_po_1p41 l=28.65
 
 * servo amplifier, output rises as vddi falls
-* The 40k source resistors cut the pair's transconductance to about 20 uS, which puts the crossover near
-* 0.4 to 1.2 MHz with the small integrator.
-xpairref mirror reference pairref_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpairref pairref_s tail vss sky130_fd_pr__res_high_po w=0.35 l=40
-xpairsense servo sense pairsense_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpairsense pairsense_s tail vss sky130_fd_pr__res_high_po w=0.35 l=40
+* The 45k source resistors cut the pair's transconductance to about 20 uS, which puts the crossover near
+* 0.4 to 1.2 MHz with the small integrator. Each side is two halves, drawn common-centroid.
+xpairref1 mirror reference pairref_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpairref2 mirror reference pairref_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpairref1 pairref_s pairref_m vss sky130_fd_pr__res_high_po_0p35 l=20
+xrpairref2 pairref_m tail vss sky130_fd_pr__res_high_po_0p35 l=20
+xpairsense1 servo sense pairsense_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpairsense2 servo sense pairsense_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpairsense1 pairsense_s pairsense_m vss sky130_fd_pr__res_high_po_0p35 l=20
+xrpairsense2 pairsense_m tail vss sky130_fd_pr__res_high_po_0p35 l=20
 xloadin mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xloadout servo mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -185,3 +185,12 @@ proc snake {name device total x ring_top} {
     }
     return [list {*}$centres [expr {($bottom + $top) / 2.0}] [expr {$y - $half - 1.905}]]
 }
+
+# stack vias in a row from x1 to x2 at one height, one every step or closer
+proc via_row {from to x1 x2 y {step 0.8}} {
+    set count [expr {max(1, int(floor(abs($x2 - $x1) / $step)) + 1)}]
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$count == 1 ? ($x1 + $x2) / 2.0 : $x1 + $i * ($x2 - $x1) / ($count - 1.0)}]
+        via $from $to $x $y
+    }
+}

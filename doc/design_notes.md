@@ -18,6 +18,14 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | Rsa and Rsb extracted at 93.85 um against 96.23 um (LVS) | Magic extracts a four-segment 1p41 fold 1.59 um shorter than its four segments | The segment length is set from that difference, which gives 96.25 um |
 | fb and fbr had no label on a drawn shape of the top cell (LVS) | Their labels lay on the resistors' own pads, which belong to the generated cells | Each port label gets its own pad in the top cell |
 | The ac bench stopped with "no such device" at tt once the receiver took the extracted core | The extracted netlist renumbers the core's devices, which the headroom list named | The headroom list keeps the return and the blocks after the core |
+| The gate vias of the feed's short NMOS switches came within 0.115 um of their source and drain strips (met1.2, Magic's full DRC of the feed cell) | With the gate contact on top only, a 0.32 um via pad over the gate contact reaches down to the strips' ends | Each NMOS switch's gate via sits 30 nm above its contact |
+| Via pads on the feed's resistor bridges left metal1 notches of 2.5 to 10 nm (met1.2, Magic's full DRC of the feed cell) | The bridges were 0.3 um tall under 0.32 um pads, and the resistor terminals lay 2.5 nm off the 10 nm grid on which vias are centred | Bridges are 0.32 um tall and every terminal height is rounded to the via grid |
+| The servo pair's buses left metal3 notches between their via pads (met3.2, Magic's full DRC of the feed cell) | The buses were 0.4 um wide under 0.5 um pads | The buses are as wide as the pads |
+| Two via2 cuts on the servo bus sat 0.31 um apart (via2.2, Magic's full DRC of the feed cell) | The output load's drain and the B1 drain dropped to the bus side by side | The load's drain joins the B1 drain stub on metal2 |
+| The feed's vdd straps and its top vdd bus ended short of their last via pads (met2.2 and met4.5a, Magic's full DRC of the feed cell) | The last gate capacitor strip and the ring vias lay at the strap and bus ends | Straps and buses run past their last vias |
+| The gate capacitor's well and the gate switch's well were 0.43 um apart (nwell.2a, Magic's full DRC of the feed cell) | Two wells of one net, drawn by separate generators | The gap is filled with nwell |
+| The mirror switch's gate was open, so pdb had one PMOS gate too few (LVS of the feed cell) | The pdb run on metal4 ended 1.8 um above the gate via | The run drops to the via |
+| A scratch extraction of the feed cell, in the Magic session that drew it, found no resistors (LVS) | There the generated resistor bodies were extracted as nodes apart from their contacts | The cell is extracted from its written GDS, as the sign-off does |
 
 ## Offset-cancellation loop and trim DAC
 
