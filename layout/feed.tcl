@@ -1,5 +1,7 @@
 # Inverter supply feed layout
 
+# keep the caller's cell, which place loads after each generated device
+set caller_cell [expr {[info exists cell] ? $cell : ""}]
 set cell feed
 source layout/draw.tcl
 
@@ -602,3 +604,8 @@ port pd metal4 57.0 0.5
 port control metal4 59.0 0.5
 port servo metal4 61.0 0.5
 port ib_nc metal4 64.5 0.5
+
+# hand the cell name back to the caller
+if {$caller_cell ne ""} {
+    set cell $caller_cell
+}
