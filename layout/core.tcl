@@ -1,7 +1,8 @@
 # Receiver core layout
 
-set cell core
 set output build/layout/core.gds
+source layout/feed.tcl
+set cell core
 source layout/draw.tcl
 
 load core -silent
@@ -389,6 +390,49 @@ foreach x {-28.0 60.0} {
 }
 wire metal3 0.6 -28.0 94.0 60.0 94.0
 
+puts "core: supply feed"
+
+# supply feed above the buses, its ports along its lower edge
+set feed_x -26.0
+set feed_y 98.0
+box values 0 0 0 0
+getcell feed child 0 0 parent ${feed_x}um ${feed_y}um
+identify xfeed
+select clear
+
+# vdd lane down to the vdd bar
+rect metal4 -25.5 93.7 -20.5 $feed_y
+foreach x {-24.5 -23.0 -21.5} {
+    via 3 4 $x 94.0
+}
+
+# vddi lane into a bar, and two mirrored risers down to the inverters' strap
+rect metal3 -19.5 95.0 30.0 97.0
+rect metal3 -19.5 96.0 -14.5 $feed_y
+foreach {left right} {2.0 5.0 27.0 30.0} {
+    rect metal4 $left 53.4 $right 97.0
+    foreach x [list [expr {$left + 0.5}] [expr {($left + $right) / 2.0}] [expr {$right - 0.5}]] {
+        via 3 4 $x 96.0
+    }
+}
+
+# vss lane down to the Rf rings
+rect metal4 14.0 84.9 19.0 $feed_y
+foreach x [list $rf_x(xrfb1) $rf_x(xrfb2)] {
+    via 1 4 $x 84.835
+}
+
+# pd down to the pd bus
+wire metal4 0.5 31.0 $feed_y 31.0 90.0
+via 2 4 31.0 90.0
+
+# ib_nc round the right side to the tail gate strap
+wire metal4 0.5 38.5 $feed_y 38.5 97.0
+wire metal4 0.5 38.5 97.0 66.0 97.0
+wire metal4 0.5 66.0 97.0 66.0 $ib_nc_y
+wire metal4 0.5 66.0 $ib_nc_y 28.3 $ib_nc_y
+via 1 4 28.3 $ib_nc_y
+
 puts "core: power-down of the NC cell"
 
 # complement of pd and the pbias pull-up, beside the main NC source
@@ -462,7 +506,9 @@ port fb metal1 $rf_x(xrfa1) $rf_low
 port fbr metal1 $rf_x(xrfb1) $rf_low
 port out metal3 16.0 57.0
 port outr metal3 16.0 55.0
-port vdd metal1 -25.0 $vdd_rail
+port vdd metal4 -23.0 96.0
+port servo metal4 35.0 98.5
+port control metal4 33.0 98.5
 port gain_lo metal3 16.0 88.0
 port pd metal2 16.0 90.0
 port vss metal1 16.0 5.615
