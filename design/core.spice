@@ -13,8 +13,8 @@ Xreplica inr fbr outr vddi vdd vss gain_lo pd tia
 Xfeed vddi vdd vss ib_nc pd servo control feed
 
 * photodiode dummy
-* About 200 fF, matching the diode.
-XCdummy inr vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* About 186 fF at typical, which with the 14 fF more wiring that inr carries than in, matches the diode.
+XCdummy inr vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * negative capacitance
 Xnc in inr vdd vss ib_nc pd nc_cell

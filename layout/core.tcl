@@ -178,7 +178,8 @@ wire metal2 0.5 31.0 11.0 $x 11.0
 
 # MIM capacitors side by side under the tails: Cc between the pair sources, and the photodiode dummy
 place xcc sky130_fd_pr__cap_mim_m3_1 {w 5.77 l 5.77} 8.5 -5.0
-place xcdummy sky130_fd_pr__cap_mim_m3_1 {w 9.85 l 9.85} 21.5 -5.0
+set dummy_w 9.5
+place xcdummy sky130_fd_pr__cap_mim_m3_1 [list w $dummy_w l $dummy_w] 21.5 -5.0
 
 # Cc top plate to sa, bottom plate to sb
 wire metal4 0.6 8.5 -3.0 8.5 20.0
@@ -189,8 +190,9 @@ via 3 4 12.055 18.5
 # dummy top plate to inr, bottom plate to vss
 wire metal4 0.6 20.0 -1.0 20.0 $inr_y
 via 3 4 20.0 $inr_y
-wire metal4 0.48 27.095 -5.0 27.095 5.615
-via 1 4 27.095 5.615
+set dummy_strip [expr {21.5 + $dummy_w / 2.0 + 0.67}]
+wire metal4 0.48 $dummy_strip -5.0 $dummy_strip 5.615
+via 1 4 $dummy_strip 5.615
 
 puts "core: NC current sources and bias"
 
