@@ -14,4 +14,15 @@ XMp out in vddi vddi sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12
 XRf1 fb rf_mid vss sky130_fd_pr__res_high_po_1p41 l=21.375
 XRf2 rf_mid out vss sky130_fd_pr__res_high_po_1p41 l=21.375
 
+* low-gain feedback path
+* The switch sits at the input end with the resistor and capacitor behind it, so in the high-gain mode the
+* path adds only the switch's 3 fF to the input. Its drain, shared by the two fingers, is on fb.
+XMlo fb gain_lo lo_mid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2
++ ad=0.87 as=1.74 pd=6.58 ps=13.16
+* About 1.8 kOhm. The switch adds 0.35 to 1.3 kOhm over the corners, because its source sits at the
+* input's 0.85 V, and the low-gain transimpedance lands near 1.6 kOhm at tt.
+XRlo lo_mid out vss sky130_fd_pr__res_high_po_2p85 l=14.5
+* About 50 fF, a zero near 1.8 GHz. It lifts the low-gain loop margin at slow_cold from 61 to 73 degrees.
+XClo lo_mid out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 .ends tia
