@@ -66,6 +66,85 @@ xrpret vdd pret_s vss sky130_fd_pr__res_high_po w=1.41 l=150.65
 xpretr retr pbias pretr_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 xrpretr vdd pretr_s vss sky130_fd_pr__res_high_po w=1.41 l=150.65
 
+* low-gain mode select
+xinvp gain_lo_b gain_lo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinvn gain_lo_b gain_lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* low-gain series switches, matched on ret and retr
+* Small on purpose, 2 fF on each input in the high-gain mode. The drop at 0.56 mA is about 0.3 V, which
+* leaves the sinks behind them in saturation.
+xswret ret gain_lo retlo vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xswretr retr gain_lo retrlo vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* low-gain controlled sink, 16 units of 8 kOhm
+* The OTA's output stays linear only up to about 1.0 V at fast_hot and ff_hot_high, so the units are sized
+* to carry a 0.5 mA mean, the standing current and four sigma of error (0.56 mA) at about that level.
+xnlo1 retlo ctl nlo1_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo1 nlo1_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo2 retlo ctl nlo2_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo2 nlo2_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo3 retlo ctl nlo3_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo3 nlo3_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo4 retlo ctl nlo4_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo4 nlo4_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo5 retlo ctl nlo5_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo5 nlo5_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo6 retlo ctl nlo6_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo6 nlo6_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo7 retlo ctl nlo7_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo7 nlo7_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo8 retlo ctl nlo8_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo8 nlo8_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo9 retlo ctl nlo9_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo9 nlo9_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo10 retlo ctl nlo10_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo10 nlo10_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo11 retlo ctl nlo11_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo11 nlo11_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo12 retlo ctl nlo12_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo12 nlo12_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo13 retlo ctl nlo13_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo13 nlo13_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo14 retlo ctl nlo14_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo14 nlo14_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo15 retlo ctl nlo15_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo15 nlo15_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+xnlo16 retlo ctl nlo16_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnlo16 nlo16_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
+
+* low-gain filter capacitance, eight more units
+* The return has about 13 times the high-gain transconductance at a sixth of the transimpedance, so the
+* filter grows by about 13 pF to hold the crossover, and the lift near it, near the high-gain loop's.
+* Only the low-gain mode grounds the lower plates. In the high-gain mode they float, so no leakage reaches filt.
+xswcf cflo gain_lo vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcflo1 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcflo2 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcflo3 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcflo4 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcflo5 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcflo6 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcflo7 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcflo8 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+
+* low-gain standing current, 20 uA more on both feeds
+* At the low transimpedance the main-to-replica error needs about 6 uA sigma of return, more than the
+* 10 uA standing feed covers. The sources are cut at their top in the high-gain mode, and retr gets
+* matching fixed sink units.
+xpswlo feedlo gain_lo_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xpswlor feedlor gain_lo_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xplo1 retlo pbias plo1_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xrplo1 feedlo plo1_s vss sky130_fd_pr__res_high_po w=1.41 l=150.65
+xplo2 retlo pbias plo2_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xrplo2 feedlo plo2_s vss sky130_fd_pr__res_high_po w=1.41 l=150.65
+xplor1 retrlo pbias plor1_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xrplor1 feedlor plor1_s vss sky130_fd_pr__res_high_po w=1.41 l=150.65
+xplor2 retrlo pbias plor2_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xrplor2 feedlor plor2_s vss sky130_fd_pr__res_high_po w=1.41 l=150.65
+xnlor1 retrlo nfix_g nlor1_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xrnlor1 nlor1_s vss vss sky130_fd_pr__res_high_po w=1.41 l=85.07
+xnlor2 retrlo nfix_g nlor2_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xrnlor2 nlor2_s vss vss sky130_fd_pr__res_high_po w=1.41 l=85.07
+
 * wire estimate
 Cwire_ret ret vss 20f
 * wire estimate
