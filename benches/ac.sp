@@ -16,8 +16,19 @@ save v(outp) v(outn)
 set wr_singlescale
 set wr_vecnames
 
-* measure dark, then at a 20 uA mean
-foreach mean 0 50e-6
+* high-gain mode dark and at a 20 uA mean, then the low-gain mode also at a 0.5 mA mean
+foreach mode 0 1
+if $mode = 0
+  set means = ( 0 50e-6 )
+  set suffix = ""
+  set tag = ""
+else
+  set means = ( 0 50e-6 1.25e-3 )
+  set suffix = "_lo"
+  set tag = "lo_"
+end
+alterparam gain_lo_level = $mode
+foreach mean $means
   alterparam optical_mean = $mean
   reset
   op
@@ -39,7 +50,7 @@ foreach mean 0 50e-6
     end
   end
   let headroom_mv = $worst*1e3
-  echo "headroom_mv = $&headroom_mv"
+  echo "headroom_mv{$suffix} = $&headroom_mv"
   echo "ac: tightest device $tightest"
 
   ac dec 50 1k 2G
@@ -59,11 +70,12 @@ foreach mean 0 50e-6
   if peaking_db < 0
     let peaking_db = 0
   end
-  wrdata ac_{$mean}.dat zdb
-  echo "zt_dbohm = $&zt_dbohm"
-  echo "bw_mhz = $&bw_mhz"
-  echo "peaking_db = $&peaking_db"
-  echo "hp_khz = $&hp_khz"
+  wrdata ac_{$tag}{$mean}.dat zdb
+  echo "zt_dbohm{$suffix} = $&zt_dbohm"
+  echo "bw_mhz{$suffix} = $&bw_mhz"
+  echo "peaking_db{$suffix} = $&peaking_db"
+  echo "hp_khz{$suffix} = $&hp_khz"
+end
 end
 .endc
 .end

@@ -33,7 +33,19 @@ set num_threads=1
 save v(in) v(inr) v(fb) v(fbr) v(ctl) v(hold) v(outp) v(outn)
 + vprobe_main#branch vprobe_replica#branch vprobe_oc#branch
 
-foreach mean 0 50e-6
+* high-gain mode dark and at a 20 uA mean, then the low-gain mode also at a 0.5 mA mean
+foreach gain 0 1
+if $gain = 0
+  set means = ( 0 50e-6 )
+  set suffix = ""
+  set tag = ""
+else
+  set means = ( 0 50e-6 1.25e-3 )
+  set suffix = "_lo"
+  set tag = "lo_"
+end
+alterparam gain_lo_level = $gain
+foreach mean $means
   alterparam optical_mean = $mean
   reset
   set tia_worst = 1000
@@ -104,8 +116,8 @@ foreach mean 0 50e-6
       end
     end
   end
-  echo "tia_pm_deg = $tia_worst"
-  echo "oc_pm_deg = $oc_worst"
+  echo "tia_pm_deg{$suffix} = $tia_worst"
+  echo "oc_pm_deg{$suffix} = $oc_worst"
 
   * ringdown after a 10 uA, 1 ns pulse, loops closed
   alter lhold = 1e-12
@@ -116,10 +128,11 @@ foreach mean 0 50e-6
   meas tran peak max deviation from=5n to=16.2n
   meas tran residue max deviation from=16.2n to=26.2n
   let ring_pct = 100*residue/peak
-  echo "ring_pct = $&ring_pct"
+  echo "ring_pct{$suffix} = $&ring_pct"
   set wr_singlescale
   set wr_vecnames
-  wrdata pulse_{$mean}.dat response
+  wrdata pulse_{$tag}{$mean}.dat response
+end
 end
 .endc
 .end
