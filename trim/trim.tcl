@@ -79,6 +79,15 @@ proc sink_share {session} {
     return [expr {$current(controlled) / $current(fixed)}]
 }
 
+# Read the offset in the low-gain mode at the chosen code
+#
+# A part is trimmed once, in the high-gain mode, so the low-gain mode must keep that code's null.
+proc lowgain_offset {session vdd code} {
+    puts "trim: low-gain mode at code $code"
+    session::checked $session "alter vgain_lo dc=$vdd"
+    return [expr {1000.0 * [trim::offset $session $vdd $code]}]
+}
+
 puts "trim: deck $deck"
 set status [catch {
     session::with $deck [file join $folder trim.log] session {
@@ -86,6 +95,7 @@ set status [catch {
         set result [trim::search [list offset_at $session $vdd]]
         offset_at $session $vdd [dict get $result code]
         set share [sink_share $session]
+        set lowgain [lowgain_offset $session $vdd [dict get $result code]]
     }
 } message]
 if {$status} {
@@ -106,3 +116,4 @@ puts [format "lsb_mv = %.5f" [dict get $figures lsb_mv]]
 puts [format "residual_lsb = %.4f" [dict get $figures residual_lsb]]
 puts [format "untrimmed_per_reach = %.5f" [dict get $figures untrimmed_per_reach]]
 puts [format "sink_share = %.3f" $share]
+puts [format "lowgain_offset_mv = %.4f" $lowgain]
