@@ -7,8 +7,9 @@ SEED ?= 1
 VDD ?= 1.8
 RES ?=
 CAP ?=
+SIM_FLAGS ?=
 
-.PHONY: sim trim test check pending core-gds layout model model-check prbs crossings
+.PHONY: sim trim test check pending core-gds layout model model-check prbs crossings range
 
 OSDI := build/model/welkin_rx.osdi
 
@@ -61,9 +62,14 @@ model-check: model
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-check
 	@cat build/signoff/model-check/spec/model/$(CORNER)/comparison.txt
 
-# regenerate the PRBS7 photocurrent source
+# regenerate the PRBS7 photocurrent sources
 prbs:
 	tclsh scripts/prbs7_pwl.tcl benches/prbs7.inc
+	tclsh scripts/prbs7_levels.tcl benches/prbs7_levels.inc
+
+# largest clean PRBS7 amplitude of the high-gain mode at one corner (SIM_FLAGS=--schematic to skip the drawn core)
+range:
+	signoff sim range/welkin_rx.toml range --corner $(CORNER) $(SIM_FLAGS) --out build/range/$(CORNER)
 
 # each block's benches at the corner crossings, written to doc/crossings.md
 crossings: core-gds model

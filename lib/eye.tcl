@@ -132,3 +132,36 @@ proc eye::window {spec} {
     }
     return [dict create file $file first [expr {double($first)}] prefix $prefix]
 }
+
+# Return the largest amplitude whose eye is clean, every smaller amplitude being clean too
+#
+# eyes is a dict from amplitude to an eye as eye::measure returns it. An eye is clean with no bit
+# error and at least min_width UI of width. A run that fails at some amplitude and passes above it
+# is not counted past the failure.
+proc eye::largest_clean {eyes min_width} {
+    if {![dict size $eyes]} {
+        error "eye: no amplitude to judge"
+    }
+    dict for {amplitude eye} $eyes {
+        if {![string is double -strict $amplitude]} {
+            error "eye: amplitude '$amplitude' is not a number"
+        }
+        foreach key {width errors} {
+            if {![dict exists $eye $key] || ![string is double -strict [dict get $eye $key]]} {
+                error "eye: the eye at $amplitude has no number for $key"
+            }
+        }
+    }
+    set largest {}
+    foreach amplitude [lsort -real [dict keys $eyes]] {
+        set eye [dict get $eyes $amplitude]
+        if {[dict get $eye errors] > 0 || [dict get $eye width] < $min_width} {
+            break
+        }
+        set largest $amplitude
+    }
+    if {$largest eq ""} {
+        error "eye: even the smallest amplitude gives no clean eye"
+    }
+    return $largest
+}

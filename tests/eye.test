@@ -217,4 +217,37 @@ test eye-window-prefix "a prefix with other characters fails" -body {
     eye::window a.dat@1e-6@Floor-
 } -returnCodes error -match glob -result {*prefix*}
 
+test eye-largest-clean "the largest clean amplitude stops at the first failure" -body {
+    set eyes [dict create \
+        40 {height 0.5 width 0.99 errors 0} \
+        100 {height 0.6 width 0.90 errors 0} \
+        200 {height 0.6 width 0.55 errors 0} \
+        400 {height 0.7 width 0.80 errors 0}]
+    eye::largest_clean $eyes 0.6
+} -result 100
+
+test eye-largest-clean-order "the answer does not depend on the order of the amplitudes" -body {
+    set eyes [dict create \
+        300 {height 0.1 width 0.0 errors 12} \
+        60 {height 0.5 width 0.95 errors 0} \
+        150 {height 0.6 width 0.70 errors 0} \
+        40 {height 0.5 width 0.99 errors 0}]
+    list [eye::largest_clean $eyes 0.6] [eye::largest_clean [dict create 150 [dict get $eyes 150] 40 [dict get $eyes 40]] 0.6]
+} -result {150 150}
+
+test eye-largest-clean-errors "bit errors end the range even with a wide eye" -body {
+    eye::largest_clean [dict create 40 {height 0.5 width 0.99 errors 0} 80 {height 0.5 width 0.99 errors 1}] 0.6
+} -result 40
+
+test eye-largest-clean-none "no clean amplitude is an error, not a zero" -body {
+    eye::largest_clean [dict create 40 {height 0.01 width 0.3 errors 0}] 0.6
+} -returnCodes error -match glob -result "*no clean eye*"
+
+test eye-largest-clean-garbled "a garbled eye or amplitude is refused" -body {
+    list [catch {eye::largest_clean [dict create 40 {height 0.5 errors 0}] 0.6}] \
+        [catch {eye::largest_clean [dict create forty {height 0.5 width 0.9 errors 0}] 0.6}] \
+        [catch {eye::largest_clean [dict create 40 {height 0.5 width wide errors 0}] 0.6}] \
+        [catch {eye::largest_clean {} 0.6}]
+} -result {1 1 1 1}
+
 cleanupTests

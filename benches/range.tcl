@@ -1,0 +1,38 @@
+#!/usr/bin/env tclsh
+# Largest clean PRBS7 amplitude
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach library {simlog prbs eye} {
+    source [file join $root lib $library.tcl]
+}
+
+if {![info exists env(SIGNOFF_DIR)]} {
+    puts stderr "range: SIGNOFF_DIR is not set"
+    exit 2
+}
+set folder $env(SIGNOFF_DIR)
+
+# measure the second period of every amplitude's run
+if {[catch {
+    simlog::check [file join $folder run.log]
+    set eyes [dict create]
+    foreach path [glob -nocomplain -directory $folder range_*.dat] {
+        if {![regexp {range_([0-9]+)\.dat$} $path -> amplitude]} {
+            error "no amplitude in the name of $path"
+        }
+        lassign [eye::read_waveform $path] times values
+        set first [expr {$prbs::start + 127 * $prbs::ui}]
+        set eye [eye::measure $times $values [prbs::prbs7] $first $prbs::ui]
+        dict set eyes $amplitude $eye
+    }
+    set largest [eye::largest_clean $eyes 0.6]
+} message]} {
+    puts stderr "range: $message"
+    exit 1
+}
+
+foreach amplitude [lsort -integer [dict keys $eyes]] {
+    set eye [dict get $eyes $amplitude]
+    puts [format "range: %d uA, eye %.1f mV by %.3f UI, %d bit errors" $amplitude \
+        [expr {1000.0 * [dict get $eye height]}] [dict get $eye width] [dict get $eye errors]]
+}
+puts "largest_clean_ua = $largest"
