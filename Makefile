@@ -70,6 +70,7 @@ prbs:
 # largest clean PRBS7 amplitude of the high-gain mode at one corner (SIM_FLAGS=--schematic to skip the drawn core)
 range:
 	signoff sim range/welkin_rx.toml range --corner $(CORNER) $(SIM_FLAGS) --out build/range/$(CORNER)
+	@cat build/range/$(CORNER)/spec/range/$(CORNER)/post.log
 
 # each block's benches at the corner crossings, written to doc/crossings.md
 crossings: core-gds model
