@@ -112,9 +112,10 @@ xrnlo15 nlo15_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
 xnlo16 retlo ctl nlo16_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrnlo16 nlo16_s vss vss sky130_fd_pr__res_high_po w=1.41 l=33.4
 
-* low-gain filter capacitance, eight more units
-* The return has about 13 times the high-gain transconductance at a sixth of the transimpedance, so the
-* filter grows by about 13 pF to hold the crossover, and the lift near it, near the high-gain loop's.
+* low-gain filter capacitance, five more units
+* At a 0.5 mA mean the return has about 15 times the high-gain transconductance at a seventh of the
+* transimpedance, so about 8 pF more holds the crossover, and the lift near it, within 1.3 times the
+* high-gain loop's.
 * Only the low-gain mode grounds the lower plates. In the high-gain mode they float, so no leakage reaches filt.
 xswcf cflo gain_lo vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcflo1 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
@@ -122,9 +123,6 @@ xcflo2 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 xcflo3 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 xcflo4 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 xcflo5 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
-xcflo6 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
-xcflo7 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
-xcflo8 filt cflo sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 
 * low-gain standing current, 20 uA more on both feeds
 * At the low transimpedance the main-to-replica error needs about 6 uA sigma of return, more than the

@@ -17,12 +17,14 @@ XRf2 rf_mid out vss sky130_fd_pr__res_high_po_1p41 l=21.375
 * low-gain feedback path
 * The switch sits at the input end with the resistor and capacitor behind it, so in the high-gain mode the
 * path adds only the switch's 3 fF to the input. Its drain, shared by the two fingers, is on fb.
-XMlo fb gain_lo lo_mid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2
+* The switch is native because its source sits at the input's 0.85 V. An lvt switch of the same
+* capacitance, with the body effect, ran from 0.34 kOhm at fast_hot to 1.2 kOhm at slow_cold and
+* turned off as the input rose in overload. This one stays within 0.33 to 0.46 kOhm.
+XMlo fb gain_lo lo_mid vss sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
-* About 1.8 kOhm. The switch adds 0.35 to 1.3 kOhm over the corners, because its source sits at the
-* input's 0.85 V, and the low-gain transimpedance lands near 1.6 kOhm at tt.
-XRlo lo_mid out vss sky130_fd_pr__res_high_po_2p85 l=14.5
-* About 50 fF, a zero near 1.8 GHz. It lifts the low-gain loop margin at slow_cold from 61 to 73 degrees.
+* About 1.4 kOhm, for about 1.3 kOhm of low-gain transimpedance at tt.
+XRlo lo_mid out vss sky130_fd_pr__res_high_po_2p85 l=10.95
+* About 50 fF, a zero near 2 GHz, which lifts the low-gain loop margin at slow_cold.
 XClo lo_mid out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ends tia

@@ -63,3 +63,19 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | One straight line through the offsets at 13 codes left 0.63 LSB at fast_hot (model bench) | The DAC's two signs run through separate mirrors, whose steps differ by about 4 % | The model has a step for each sign, which leaves 0.39 LSB |
 | The model's PRBS15 run took 2.5 minutes for 65.5 us (scratch deck, tt) | Evaluating a PWL source of 65 thousand points took most of each time step: a tenth of the pattern took 6.0 s, against 1.3 s with a pulse source of the same rate | The pattern is read by ngspice's file source, and the run takes about 13 s |
 | The model's sensitivity read 1.68 uA OMA at tt, from an output noise of 1.72 mV rms over its whole response against the transistors' 2.62 mV (scratch `.noise` of the transistors to 20 GHz, tt) | The transistors' input noise rises above the band (5.0 pA/rtHz at 251 MHz, 8.3 at 1 GHz) and their response falls more slowly than the model's two poles, while the noise fit matched only the rms up to 251 MHz | The input noise gains a term rising as f^2 above a corner `fh`. It is set, with the white density, so that both the in-band input rms and the whole-response output rms are the transistors'. The sensitivity became 2.57 uA at tt |
+
+## Low-gain mode
+
+With `gain_lo` high, each TIA closes a second feedback path (a native switch at the input end, then about
+1.4 kOhm with 50 fF across it), which sets about 1.3 kOhm of transimpedance at tt. The offset loop connects a
+return of 16 degenerated sink units and 20 uA more standing current on both feeds through small series switches,
+and grounds five more filter units. In the high-gain mode all of it sits behind off switches, which add
+4.4 to 4.7 fF to each input, the same on `in` and `inr` (scratch AC deck of the two switches, every corner).
+
+| Failure | Cause | Fix |
+| --- | --- | --- |
+| Peaking over the whole sweep of 2.20 dB at the 0.5 mA mean in the low-gain mode (ac, tt), with 16 sink units of 12 kOhm and the filter unchanged | The large return put the loop's crossover at 1.8 times the high-gain one, and the lift near the crossover grows with its ratio to the sense pole near 2 MHz | More filter capacitance that only the low-gain mode grounds, which holds the low-gain crossover within 1.3 times the high-gain one |
+| 32 sink units of 10 um by 0.5 um moved the high-gain high-pass corner from 160 to 148 kHz (ac, tt) | The sinks' gates hang on `filt` in both modes, and their channels are formed in the high-gain mode too, about 1.4 pF | Units of 4 um by 0.5 um, 0.27 pF in all. The crossover is set by the switched filter capacitance, not by fewer sinks |
+| The overload offset read 2.06 mV at ff_hot_high (overload), and 4.2 mV at 0.53 mA (scratch DC deck), with 16 units of 10 kOhm | The sense OTA's output stays linear only up to about 1.0 V at the hot corners, and the high resistor corner needs the most drive there | Units of 8 kOhm, which carry 0.56 mA with `filt` near 1.0 V at ff_hot_high (1.15 mV), and more switched filter capacitance for the higher transconductance |
+| On 0 to 1 mA at slow_cold the TIA output ran from 0.02 to 1.62 V and the input rose to 1.48 V (scratch copy of the overload deck), with an lvt gain switch | The switch's source sits at the input's 0.85 V, so with the body effect it ran from 0.34 kOhm at fast_hot to 1.2 kOhm at slow_cold. The low-gain transimpedance spread over 7.3 dB, and the switch turned itself off as the input rose | A native switch of the same capacitance (0.33 to 0.46 kOhm) and a shorter resistor. The spread is 4.3 dB, the input stays within 0.71 to 0.95 V at slow_cold, and the floor eye at fast_hot is 70 mV |
+| A scratch deck for the mode change stopped with "unknown parameter (r)" | ngspice's current source takes no repeat in its PWL, though a voltage source does | The scratch deck repeats the pattern with a voltage source and a transconductance |
