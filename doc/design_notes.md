@@ -72,6 +72,11 @@ return of 16 degenerated sink units and 20 uA more standing current on both feed
 and grounds five more filter units. In the high-gain mode all of it sits behind off switches, which add
 4.4 to 4.7 fF to each input, the same on `in` and `inr` (scratch AC deck of the two switches, every corner).
 
+A change of mode was run as a scratch transient at the 20 uA mean with PRBS7 running, `gain_lo` rising at 5 us
+and falling at 25 us. The first error-free PRBS period began 4.4 us after the rise and 0.9 us after the fall at
+tt (4.9 and 0.9 us at slow_cold). `filt` moved between 0.55 and 0.84 V at tt (0.62 and 0.92 V at slow_cold),
+within 1 % of its new level 5 to 8 us after each change, and never reached a rail.
+
 | Failure | Cause | Fix |
 | --- | --- | --- |
 | Peaking over the whole sweep of 2.20 dB at the 0.5 mA mean in the low-gain mode (ac, tt), with 16 sink units of 12 kOhm and the filter unchanged | The large return put the loop's crossover at 1.8 times the high-gain one, and the lift near the crossover grows with its ratio to the sense pole near 2 MHz | More filter capacitance that only the low-gain mode grounds, which holds the low-gain crossover within 1.3 times the high-gain one |
