@@ -18,64 +18,64 @@ set wr_vecnames
 
 * high-gain mode dark and at a 20 uA mean, then the low-gain mode also at a 0.5 mA mean
 foreach mode 0 1
-if $mode = 0
-  set means = ( 0 50e-6 )
-  set suffix = ""
-  set tag = ""
-else
-  set means = ( 0 50e-6 1.25e-3 )
-  set suffix = "_lo"
-  set tag = "lo_"
-end
-alterparam gain_lo_level = $mode
-foreach mean $means
-  alterparam optical_mean = $mean
-  reset
-  op
+  if $mode = 0
+    set means = ( 0 50e-6 )
+    set suffix = ""
+    set tag = ""
+  else
+    set means = ( 0 50e-6 1.25e-3 )
+    set suffix = "_lo"
+    set tag = "lo_"
+  end
+  alterparam gain_lo_level = $mode
+  foreach mean $means
+    alterparam optical_mean = $mean
+    reset
+    op
 
-  * smallest Vds - Vdsat over the signal path, the next stage included
-  * The core is simulated from its extracted layout, whose devices are renumbered, so only
-  * the blocks after it and the return are listed.
-  set worst = 10
-  foreach device xdut.xoc.xnret.msky130_fd_pr__nfet_01v8_lvt
+    * smallest Vds - Vdsat over the signal path, the next stage included
+    * The core is simulated from its extracted layout, whose devices are renumbered, so only
+    * the blocks after it and the return are listed.
+    set worst = 10
+    foreach device xdut.xoc.xnret.msky130_fd_pr__nfet_01v8_lvt
 + xdut.xoc.xnretr.msky130_fd_pr__nfet_01v8_lvt xdut.xoc.xpret.msky130_fd_pr__pfet_01v8_lvt
 + xdut.xoc.xpretr.msky130_fd_pr__pfet_01v8_lvt xdut.xpa.xpairp.msky130_fd_pr__nfet_01v8_lvt
 + xdut.xpa.xpairn.msky130_fd_pr__nfet_01v8_lvt xdut.xpa.xtail.msky130_fd_pr__nfet_01v8_lvt
 + xload.xpairp.msky130_fd_pr__nfet_01v8_lvt xload.xpairn.msky130_fd_pr__nfet_01v8_lvt
 + xload.xtail.msky130_fd_pr__nfet_01v8_lvt
-    let margin = abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat])
-    if margin < $worst
-      set worst = "$&margin"
-      set tightest = $device
+      let margin = abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat])
+      if margin < $worst
+        set worst = "$&margin"
+        set tightest = $device
+      end
     end
-  end
-  let headroom_mv = $worst*1e3
-  echo "headroom_mv{$suffix} = $&headroom_mv"
-  echo "ac: tightest device $tightest"
+    let headroom_mv = $worst*1e3
+    echo "headroom_mv{$suffix} = $&headroom_mv"
+    echo "ac: tightest device $tightest"
 
-  ac dec 50 1k 2G
-  let zdb = db(v(outp)-v(outn))
-  meas ac midband find zdb at=10e6
-  let target = midband - 3
-  meas ac upper when zdb=target fall=last
-  meas ac lower when zdb=target rise=1
-  meas ac highest max zdb
-  let zt_dbohm = midband
-  let bw_mhz = upper/1e6
-  let hp_khz = lower/1e3
+    ac dec 50 1k 2G
+    let zdb = db(v(outp)-v(outn))
+    meas ac midband find zdb at=10e6
+    let target = midband - 3
+    meas ac upper when zdb=target fall=last
+    meas ac lower when zdb=target rise=1
+    meas ac highest max zdb
+    let zt_dbohm = midband
+    let bw_mhz = upper/1e6
+    let hp_khz = lower/1e3
 
-  * judge peaking over the whole sweep, the loop's lift near 1 MHz included
-  * The 10 MHz point is interpolated, so clamp the rounding below zero.
-  let peaking_db = highest - midband
-  if peaking_db < 0
-    let peaking_db = 0
+    * judge peaking over the whole sweep, the loop's lift near 1 MHz included
+    * The 10 MHz point is interpolated, so clamp the rounding below zero.
+    let peaking_db = highest - midband
+    if peaking_db < 0
+      let peaking_db = 0
+    end
+    wrdata ac_{$tag}{$mean}.dat zdb
+    echo "zt_dbohm{$suffix} = $&zt_dbohm"
+    echo "bw_mhz{$suffix} = $&bw_mhz"
+    echo "peaking_db{$suffix} = $&peaking_db"
+    echo "hp_khz{$suffix} = $&hp_khz"
   end
-  wrdata ac_{$tag}{$mean}.dat zdb
-  echo "zt_dbohm{$suffix} = $&zt_dbohm"
-  echo "bw_mhz{$suffix} = $&bw_mhz"
-  echo "peaking_db{$suffix} = $&peaking_db"
-  echo "hp_khz{$suffix} = $&hp_khz"
-end
 end
 .endc
 .end

@@ -35,104 +35,104 @@ save v(in) v(inr) v(fb) v(fbr) v(ctl) v(hold) v(outp) v(outn)
 
 * high-gain mode dark and at a 20 uA mean, then the low-gain mode also at a 0.5 mA mean
 foreach gain 0 1
-if $gain = 0
-  set means = ( 0 50e-6 )
-  set suffix = ""
-  set tag = ""
-else
-  set means = ( 0 50e-6 1.25e-3 )
-  set suffix = "_lo"
-  set tag = "lo_"
-end
-alterparam gain_lo_level = $gain
-foreach mean $means
-  alterparam optical_mean = $mean
-  reset
-  set tia_worst = 1000
-  set oc_worst = 1000
+  if $gain = 0
+    set means = ( 0 50e-6 )
+    set suffix = ""
+    set tag = ""
+  else
+    set means = ( 0 50e-6 1.25e-3 )
+    set suffix = "_lo"
+    set tag = "lo_"
+  end
+  alterparam gain_lo_level = $gain
+  foreach mean $means
+    alterparam optical_mean = $mean
+    reset
+    set tia_worst = 1000
+    set oc_worst = 1000
 
-  * common mode (0), differential mode (180), then the OC loop (360)
-  foreach mode 0 180 360
-    if $mode = 360
-      alter lhold = 1e-12
-      alter chold = 1e-18
-      alter @vprobe_oc[acmag] = 1
-      ac dec 40 100 2g
-      set voltage_run = $curplot
-      alter @vprobe_oc[acmag] = 0
-      alter @iinject_oc[acmag] = 1
-      ac dec 40 100 2g
-      alter @iinject_oc[acmag] = 0
-      let tv = -{$voltage_run}.v(hold)/{$voltage_run}.v(ctl)
-      let through = vprobe_oc#branch
-    else
-      alter lhold = 1e9
-      alter chold = 1
-      alter @vprobe_main[acmag] = 1
-      alter @vprobe_replica[acmag] = 1
-      alter @vprobe_replica[acphase] = $mode
-      ac dec 40 100 2g
-      set voltage_run = $curplot
-      alter @vprobe_main[acmag] = 0
-      alter @vprobe_replica[acmag] = 0
-      alter @iinject_main[acmag] = 1
-      alter @iinject_replica[acmag] = 1
-      alter @iinject_replica[acphase] = $mode
-      ac dec 40 100 2g
-      alter @iinject_main[acmag] = 0
-      alter @iinject_replica[acmag] = 0
-      let sign = cos($mode*pi/180)
-      let tv = -({$voltage_run}.v(fb) + sign*{$voltage_run}.v(fbr))/({$voltage_run}.v(in) + sign*{$voltage_run}.v(inr))
-      let through = (vprobe_main#branch + sign*vprobe_replica#branch)/2
-    end
+    * common mode (0), differential mode (180), then the OC loop (360)
+    foreach mode 0 180 360
+      if $mode = 360
+        alter lhold = 1e-12
+        alter chold = 1e-18
+        alter @vprobe_oc[acmag] = 1
+        ac dec 40 100 2g
+        set voltage_run = $curplot
+        alter @vprobe_oc[acmag] = 0
+        alter @iinject_oc[acmag] = 1
+        ac dec 40 100 2g
+        alter @iinject_oc[acmag] = 0
+        let tv = -{$voltage_run}.v(hold)/{$voltage_run}.v(ctl)
+        let through = vprobe_oc#branch
+      else
+        alter lhold = 1e9
+        alter chold = 1
+        alter @vprobe_main[acmag] = 1
+        alter @vprobe_replica[acmag] = 1
+        alter @vprobe_replica[acphase] = $mode
+        ac dec 40 100 2g
+        set voltage_run = $curplot
+        alter @vprobe_main[acmag] = 0
+        alter @vprobe_replica[acmag] = 0
+        alter @iinject_main[acmag] = 1
+        alter @iinject_replica[acmag] = 1
+        alter @iinject_replica[acphase] = $mode
+        ac dec 40 100 2g
+        alter @iinject_main[acmag] = 0
+        alter @iinject_replica[acmag] = 0
+        let sign = cos($mode*pi/180)
+        let tv = -({$voltage_run}.v(fb) + sign*{$voltage_run}.v(fbr))/({$voltage_run}.v(in) + sign*{$voltage_run}.v(inr))
+        let through = (vprobe_main#branch + sign*vprobe_replica#branch)/2
+      end
 
-    * combine the two injections and scan every 0 dB crossing
-    let ti = through/(1 - through)
-    let loop = (tv*ti - 1)/(tv + ti + 2)
-    let mag = db(loop)
-    let phase = cph(loop)*180/pi
-    let count = length(mag)
-    let k = 1
-    let worst = 1000
-    while k < count
-      let before = mag[k-1]
-      let after = mag[k]
-      if before*after <= 0 and before <> after
-        let share = before/(before - after)
-        let margin = 180 + phase[k-1] + share*(phase[k] - phase[k-1])
-        if margin < worst
-          let worst = margin
+      * combine the two injections and scan every 0 dB crossing
+      let ti = through/(1 - through)
+      let loop = (tv*ti - 1)/(tv + ti + 2)
+      let mag = db(loop)
+      let phase = cph(loop)*180/pi
+      let count = length(mag)
+      let k = 1
+      let worst = 1000
+      while k < count
+        let before = mag[k-1]
+        let after = mag[k]
+        if before*after <= 0 and before <> after
+          let share = before/(before - after)
+          let margin = 180 + phase[k-1] + share*(phase[k] - phase[k-1])
+          if margin < worst
+            let worst = margin
+          end
+        end
+        let k = k + 1
+      end
+      if $mode = 360
+        if worst < $oc_worst
+          set oc_worst = "$&worst"
+        end
+      else
+        if worst < $tia_worst
+          set tia_worst = "$&worst"
         end
       end
-      let k = k + 1
     end
-    if $mode = 360
-      if worst < $oc_worst
-        set oc_worst = "$&worst"
-      end
-    else
-      if worst < $tia_worst
-        set tia_worst = "$&worst"
-      end
-    end
-  end
-  echo "tia_pm_deg{$suffix} = $tia_worst"
-  echo "oc_pm_deg{$suffix} = $oc_worst"
+    echo "tia_pm_deg{$suffix} = $tia_worst"
+    echo "oc_pm_deg{$suffix} = $oc_worst"
 
-  * ringdown after a 10 uA, 1 ns pulse, loops closed
-  alter lhold = 1e-12
-  alter chold = 1e-18
-  tran 5p 40n 0 20p
-  let response = v(outp) - v(outn)
-  let deviation = abs(response - response[0])
-  meas tran peak max deviation from=5n to=16.2n
-  meas tran residue max deviation from=16.2n to=26.2n
-  let ring_pct = 100*residue/peak
-  echo "ring_pct{$suffix} = $&ring_pct"
-  set wr_singlescale
-  set wr_vecnames
-  wrdata pulse_{$tag}{$mean}.dat response
-end
+    * ringdown after a 10 uA, 1 ns pulse, loops closed
+    alter lhold = 1e-12
+    alter chold = 1e-18
+    tran 5p 40n 0 20p
+    let response = v(outp) - v(outn)
+    let deviation = abs(response - response[0])
+    meas tran peak max deviation from=5n to=16.2n
+    meas tran residue max deviation from=16.2n to=26.2n
+    let ring_pct = 100*residue/peak
+    echo "ring_pct{$suffix} = $&ring_pct"
+    set wr_singlescale
+    set wr_vecnames
+    wrdata pulse_{$tag}{$mean}.dat response
+  end
 end
 .endc
 .end
