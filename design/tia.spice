@@ -29,4 +29,17 @@ XRpd pd_mid out vss sky130_fd_pr__res_high_po_5p73 l=2
 XMclamp fb fb out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* low-gain feedback path
+* The switch sits at the input end with the resistor and capacitor behind it, so in the high-gain mode the
+* path adds only the switch's 3 fF to the input. Its drain, shared by the two fingers, is on fb.
+* The switch is native because its source sits at the input's 0.85 V. An lvt switch of the same
+* capacitance, with the body effect, ran from 0.34 kOhm at fast_hot to 1.2 kOhm at slow_cold and
+* turned off as the input rose in overload. This one stays within 0.33 to 0.46 kOhm.
+XMlo fb gain_lo lo_mid vss sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 nf=2
++ ad=0.87 as=1.74 pd=6.58 ps=13.16
+* About 1.4 kOhm, for about 1.3 kOhm of low-gain transimpedance at tt.
+XRlo lo_mid out vss sky130_fd_pr__res_high_po_2p85 l=10.95
+* About 50 fF, a zero near 2 GHz. It lifts the low-gain loop margin at slow_cold from 61 to 78 degrees.
+XClo lo_mid out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 .ends tia

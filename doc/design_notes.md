@@ -183,3 +183,24 @@ power-down switch 0.2 %.
 | A 480/0.15 pfet_01v8 header leaked 36 uA, and a 480/0.35 pfet_01v8_lvt header 168 uA, with the supply across them (scratch device deck, ff at 105 C and 1.89 V) | Short standard and lvt PMOS leak about 75 and 350 nA per um there | The header and every PMOS switch from vdd are pfet_01v8_hvt, about 26 pA per um. The header is 1000/0.15 (about 4 Ohm), and the macro draws under 0.5 uA while down (`powerdown`, every corner) |
 | `powerdown_current` was reported as not measured (`powerdown`, slow_cold) | Its value there, 0.019 uA, looked to the sign-off like a figure printed without its unit's prefix | The bench lists `pd_current_ua` in `as_printed` |
 | The settling and the recovery both read as never reached (`modechange`, tt) | Each was judged up to the end of its 20 us window, where the next PRBS7 burst had already begun and the output carried data | Each burst now starts exactly 20 us after its event, and the judgement ends there |
+
+## Low-gain mode
+
+With `gain_lo` high, each TIA closes a second feedback path (a native switch at the input end, then about
+1.4 kOhm with 50 fF across it), which sets about 1.3 kOhm of transimpedance at tt. The offset loop connects a
+return of 16 degenerated sink units and 20 uA more standing current on both feeds through small series switches,
+and grounds five more filter units. In the high-gain mode all of it sits behind off switches, which add
+4.4 to 4.7 fF to each input, the same on `in` and `inr` (scratch AC deck of the two switches, every corner).
+
+A change of mode was run as a scratch transient at the 20 uA mean with PRBS7 running, `gain_lo` rising at 5 us
+and falling at 25 us. The first error-free PRBS period began 4.4 us after the rise and 0.9 us after the fall at
+tt (4.9 and 0.9 us at slow_cold). `filt` moved between 0.55 and 0.84 V at tt (0.62 and 0.92 V at slow_cold),
+within 1 % of its new level 5 to 8 us after each change, and never reached a rail.
+
+| Failure | Cause | Fix |
+| --- | --- | --- |
+| Peaking over the whole sweep of 2.20 dB at the 0.5 mA mean in the low-gain mode (ac, tt), with 16 sink units of 12 kOhm and the filter unchanged | The large return put the loop's crossover at 1.8 times the high-gain one, and the lift near the crossover grows with its ratio to the sense pole near 2 MHz | More filter capacitance that only the low-gain mode grounds, which holds the low-gain crossover within 1.3 times the high-gain one |
+| 32 sink units of 10 um by 0.5 um moved the high-gain high-pass corner from 160 to 148 kHz (ac, tt) | The sinks' gates hang on `filt` in both modes, and their channels are formed in the high-gain mode too, about 1.4 pF | Units of 4 um by 0.5 um, 0.27 pF in all. The crossover is set by the switched filter capacitance, not by fewer sinks |
+| The overload offset read 2.06 mV at ff_hot_high (overload), and 4.2 mV at 0.53 mA (scratch DC deck), with 16 units of 10 kOhm | The sense OTA's output stays linear only up to about 1.0 V at the hot corners, and the high resistor corner needs the most drive there | Units of 8 kOhm, which carry 0.56 mA with `filt` near 1.0 V at ff_hot_high (1.15 mV), and more switched filter capacitance for the higher transconductance |
+| On 0 to 1 mA at slow_cold the TIA output ran from 0.02 to 1.62 V and the input rose to 1.48 V (scratch copy of the overload deck), with an lvt gain switch | The switch's source sits at the input's 0.85 V, so with the body effect it ran from 0.34 kOhm at fast_hot to 1.2 kOhm at slow_cold. The low-gain transimpedance spread over 7.3 dB, and the switch turned itself off as the input rose | A native switch of the same capacitance (0.33 to 0.46 kOhm) and a shorter resistor. The spread is 4.3 dB, the input stays within 0.71 to 0.95 V at slow_cold, and the floor eye at fast_hot is 70 mV |
+| A scratch deck for the mode change stopped with "unknown parameter (r)" | ngspice's current source takes no repeat in its PWL, though a voltage source does | The scratch deck repeats the pattern with a voltage source and a transconductance |
