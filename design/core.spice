@@ -19,17 +19,4 @@ XCdummy inr vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 * negative capacitance
 Xnc in inr vdd vss ib_nc pd nc_cell
 
-* wire estimate
-* From the extraction of the landed drawing, with inr balanced to in. Removed once the core is drawn again.
-Cwire_in in vss 31f
-Cwire_in_vdd in vdd 7.4f
-Cwire_inr inr vss 31f
-Cwire_inr_vdd inr vdd 7.4f
-Cwire_in_out in out 2.9f
-Cwire_inr_outr inr outr 3f
-Cwire_out out vss 13.5f
-Cwire_out_vdd out vdd 9.3f
-Cwire_outr outr vss 12.7f
-Cwire_outr_vdd outr vdd 9.5f
-
 .ends core
