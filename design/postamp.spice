@@ -68,8 +68,9 @@ xpd_shiftn shift_topn pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=1 ad
 * the same size at the other, so both arms of both sides carry the same resistance in use.
 xpd_topp load_topp pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=200 l=0.15 nf=20 ad=58 as=58 pd=412 ps=412
 xdummy_topn load_topn vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=200 l=0.15 nf=20 ad=58 as=58 pd=412 ps=412
-xdummy_botp load_botp vdd vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
-xpd_botn load_botn awake vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
+* Fingers of 4 um, because with 8 um fingers the operating point at ff and -40 C failed to converge.
+xdummy_botp load_botp vdd vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+xpd_botn load_botn awake vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
 
 * output noise filter
 * About 140 fF across the outputs. Above the band the input noise rises and the response falls slowly, so

@@ -219,3 +219,79 @@ again (commit deb20a1). No limit was changed.
      - A session refuses a deck that loads with an error or an ignored model parameter, and the conversions
        are fit functions with known-answer and bad-input tests.
      - ``tests/session.test`` and ``tests/fit.test``
+
+Review of the signed-off receiver and of the modes plan
+-------------------------------------------------------
+
+The signed-off receiver (commit 2387436, extracted core) was read again as netlists and waveforms, and the first
+four cases below were measured there with the sign-off's own decks and start-up settings at the corner named. The
+plan for the two modes and the supply path was then read against the specification and the built circuits, by hand
+calculation from the kit's model cards, which gave the last five cases. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The bandwidth's worst crossing was not among the corners run. At ff, 1.89 V and 105 C with the passives high
+       the bandwidth was 264.5 MHz, and the post-amplifier's smallest Vds minus Vdsat over the PRBS was -5 mV. The
+       rest of the macro, once drawn, adds wiring to those nodes.
+     - serious
+     - That crossing is a fourth corner, ``ff_hot_high``, of both configurations. The post-amplifier's output filter
+       was cut to about 140 fF, its level-shift capacitors raised and its load dividers lowered (gain near 1.6).
+     - own rows ``bandwidth_margin`` (at least 275 MHz at ``ff_hot_high``) and ``postamp_saturation`` there;
+       ``make crossings``
+   * - The supply reached the differential output at -6.4 dB near 400 MHz at slow_cold and -19 dB at tt with the
+       extracted core, and no row judged it. The MIM dummy follows its corner while the diode does not, and the
+       drawn ``inr`` carried about 13 fF more than ``in``.
+     - serious
+     - A supply bench and row at every corner, the inverters fed through an isolating supply feed (the last case
+       but one), and a dummy drawn so that both inputs carry the same capacitance once extracted.
+     - own row ``supply_rejection`` (at most -20 dB); ``make layout`` prints C(in) and C(inr)
+   * - The receiver had one gain. PRBS7 from 0 to 1 mA gave 48 bit errors at tt, the loop removed a mean of only
+       40 uA at fast_hot, and with 1 mA on an unpowered part nothing bounded the input.
+     - serious
+     - A low-gain mode to 1 mA, a power-down mode and an input clamp (the cases below).
+     - own rows of the modes: ``overload_*``, ``lowgain_*``, ``powerdown_*``, ``mode_*``, ``wake_*``
+   * - The model's bandwidth row agrees by construction, because its natural frequency and quality factor are solved
+       from the transistors' own -3 dB point and peak, and no figure of the model is checked against a transistor
+       run that its fit did not use.
+     - moderate
+     - Open. The model gains its two new pins, and a check on figures held out of its fit, in the next step.
+     - none yet; ``model_modes`` in ``signoff/pending``
+   * - Kept at the high-gain crossover, a return for a 0.5 mA mean would be about ten copies of the high-gain
+       return, each carrying 54 uA or more at fast_hot, where that return runs out at 50 uA.
+     - serious
+     - The low-gain return is 16 degenerated units of 8 kOhm behind a small series switch, and five more filter
+       units, grounded in the low-gain mode only, hold its crossover within 1.3 times the high-gain one.
+     - own rows ``overload_offset``, ``lowgain_highpass`` and ``lowgain_peaking``
+   * - At the low-gain transimpedance, the main-to-replica error that the loop nulls (about 5 mV sigma at the TIA
+       outputs) needs about 6 uA sigma of return, beyond the 10 uA standing feed on a four-sigma part.
+     - serious
+     - The low-gain mode switches in 20 uA more standing current on both feeds and on the fixed sink.
+     - own row ``lowgain_offset`` on the trim bench's ten mismatch samples at every trim corner
+   * - With the inverters and the loop off, 1 mA into ``in`` forward-biases the p+ drains of the NC and return
+       sources, so ``in`` sits near 2.4 V and about 0.75 mA flows into vdd, which a bench reading only the current
+       drawn from vdd would pass. The high-gain mode meets the same above about 0.25 mA.
+     - serious
+     - The inverters are cut on their PMOS side by the supply feed, a pd-driven switch with about 190 Ohm closes a
+       feedback path in both TIAs, a diode-connected NMOS from each input to its output clamps the high-gain mode,
+       and the current is judged in either direction.
+     - own rows ``powerdown_current``, ``powerdown_input`` and ``overload_recovery``
+   * - Whatever the dummy's drawn size, about +30 and -26 fF of input imbalance remain at the MIM corners, so
+       -20 dB at slow_cold needs each TIA's own supply gain to fall by about 12 dB near 400 MHz. An RC filter for
+       that takes about 160 pF at a 50 mV drop.
+     - serious
+     - A standard-threshold PMOS feed (2000/0.35 um) supplies both inverters' shared node at 0.9 vdd under a slow
+       servo, with its gate held to vdd above the servo's crossover and about 20 pF of MOS bypass. The shared node
+       is a virtual ground for differential signals.
+     - own rows ``supply_rejection`` at every corner and ``feed_stability``
+   * - The new input devices (gain switch, large return, power-down switch, clamp) would add 12 to 25 fF to each
+       input, which costs 2.5 to 5.5 % of bandwidth at the crossing of the first case.
+     - serious
+     - Every new device at an input sits behind a small switch or is a small device itself, for 8.2 to 8.5 fF a side,
+       the same on ``in`` and ``inr``, and the bandwidth was paid for in the post-amplifier (first case).
+     - ``bandwidth_margin`` at ``ff_hot_high``, with the extracted core

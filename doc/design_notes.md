@@ -26,6 +26,9 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | The gate capacitor's well and the gate switch's well were 0.43 um apart (nwell.2a, Magic's full DRC of the feed cell) | Two wells of one net, drawn by separate generators | The gap is filled with nwell |
 | The mirror switch's gate was open, so pdb had one PMOS gate too few (LVS of the feed cell) | The pdb run on metal4 ended 1.8 um above the gate via | The run drops to the via |
 | A scratch extraction of the feed cell, in the Magic session that drew it, found no resistors (LVS) | There the generated resistor bodies were extracted as nodes apart from their contacts | The cell is extracted from its written GDS, as the sign-off does |
+| The NC pull-up's vdd wire shorted the main NC source's degeneration resistor (LVS of the core against a scratch schematic without the feed) | The metal2 riser to the vdd rail crossed the source's metal2 strap to its resistor | The riser runs on metal3 |
+| Unused gate pads of the short single-finger switches failed met1.6 in Magic's and KLayout's DRC | A finger under 0.3 um takes its gate contact at the bottom only, and the generator leaves a small pad at the top | Each such pad is widened upward to 0.17 um² |
+| `inr` and `fbr` carried 13.8 fF more than `in` and `fb` with the 9.85 um dummy (`make layout`) | The dummy's link to `inr` and its plate edges add wiring that `in` has no counterpart for | The dummy is 9.5 um (186 fF at typical), which leaves 0.6 fF between the two inputs |
 
 ## Offset-cancellation loop and trim DAC
 
@@ -60,6 +63,7 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | With divider loads and a tail mirrored from ib_pa alone, the output level missed the TIA output level by -56 mV at slow_cold and +31 mV at fast_hot (scratch PRBS deck) | Half the tail current times the divider resistance moved with the resistor corner, and the divider's own level moved with vdd faster than the TIA's trip point does | A resistor from vdd into the tail reference carries most of its current, so the tail current rises with vdd and falls as the resistors rise. The error became -7 to +12 mV |
 | Receiver bandwidth fell from 498 to 311 MHz at tt (ac, tt) with a 160 fF bypass across the level shift | The pair's gate load, Miller effect included, was near 100 fF, not the 40 fF assumed, so the divider drooped 2.3 dB above 30 MHz | Pair width halved to 28 um and the bypass raised to about 220 fF, which keeps the post-amplifier flat to 0.1 dB up to 600 MHz |
 | The model's sensitivity estimate read 3.31 uA OMA at the crossing ss_hot_low, above the 3 uA stretch limit (`make crossings` on commit c8b3c5f), and 2.57 uA at tt | About four fifths of the output noise power over the whole response lay above 251 MHz (tt), because the input noise rises above the band and the receiver's response falls slowly up to several GHz. The bandwidth (460 MHz at tt) was near the bit rate, well above what 500 Mb/s needs | About 200 fF of MIM across the post-amplifier outputs. The tt bandwidth fell to 380 MHz (329 MHz at fast_hot), the output noise over the whole response to 1.92 mV at tt, and the estimate to 1.87 uA at tt and 2.43 uA at ss_hot_low (model bench). A 72 fF capacitor gave 2.21 and 2.89 uA |
+| Every bench fell back to a transient operating point at the crossing ff_cold_high (ff, 1.89 V, -40 C, passives high), in both modes (`make crossings`) | The standard-threshold NMOS switches under the load dividers, 32/0.15 um in four 8 um fingers, left Newton's method and gmin stepping without a solution there. The same stage without them, or with lvt switches, converged at once (scratch operating points of the receiver) | Eight fingers of 4 um each, which converge directly with gmin stepping at that crossing |
 
 ## Model and benches
 
@@ -169,8 +173,8 @@ mismatch samples, and the nominal reach is 3.82 mV against 3.85 mV.
 
 With `pd` high, each block takes its own bias reference to vss at the pin and lifts its PMOS bias nodes to vdd,
 so the references still flow in and leave through vss. The post-amplifier opens every resistor path from vdd at
-its supply end, and rests with outp at vss and outn at vdd. Both inverters are cut on their PMOS side, for now by a
-temporary header in the core, and an lvt switch with about 190 Ohm closes a feedback path in each TIA, so that 1 mA
+its supply end, and rests with outp at vss and outn at vdd. Both inverters are cut on their PMOS side by the
+supply feed, whose gate is pulled to vdd, and an lvt switch with about 190 Ohm closes a feedback path in each TIA, so that 1 mA
 of light leaves the input between 0.76 and 0.91 V over the corners (`powerdown` bench). A diode-connected
 standard-threshold NMOS from `fb` to `out` in each TIA clamps the input in the high-gain mode, at 1.46 V with 1 mA
 at slow_cold (`modechange` bench). On the input in use, the power-down switch adds about 1.6 fF of drain junction
@@ -180,7 +184,7 @@ power-down switch 0.2 %.
 
 | Failure | Cause | Fix |
 | --- | --- | --- |
-| A 480/0.15 pfet_01v8 header leaked 36 uA, and a 480/0.35 pfet_01v8_lvt header 168 uA, with the supply across them (scratch device deck, ff at 105 C and 1.89 V) | Short standard and lvt PMOS leak about 75 and 350 nA per um there | The header and every PMOS switch from vdd are pfet_01v8_hvt, about 26 pA per um. The header is 1000/0.15 (about 4 Ohm), and the macro draws under 0.5 uA while down (`powerdown`, every corner) |
+| A 480/0.15 pfet_01v8 header leaked 36 uA, and a 480/0.35 pfet_01v8_lvt header 168 uA, with the supply across them (scratch device deck, ff at 105 C and 1.89 V) | Short standard and lvt PMOS leak about 75 and 350 nA per um there | Every PMOS switch from vdd is pfet_01v8_hvt, about 26 pA per um. A 1000/0.15 hvt header served until the supply feed, a standard-threshold device at L = 0.35 um, took its place, and the macro draws under 0.5 uA while down (`powerdown`, every corner) |
 | `powerdown_current` was reported as not measured (`powerdown`, slow_cold) | Its value there, 0.019 uA, looked to the sign-off like a figure printed without its unit's prefix | The bench lists `pd_current_ua` in `as_printed` |
 | The settling and the recovery both read as never reached (`modechange`, tt) | Each was judged up to the end of its 20 us window, where the next PRBS7 burst had already begun and the output carried data | Each burst now starts exactly 20 us after its event, and the judgement ends there |
 
