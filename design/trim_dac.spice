@@ -2,9 +2,10 @@
 .subckt trim_dac trim_s trim_m4 trim_m3 trim_m2 trim_m1 trim_m0 out vdd vss ib_dac pd
 
 * Every ratio is built from repeated unit instances. The bits run at 100 nA a unit, and the
-* output mirrors divide by 70, so one LSB is about 1.5 nA into the loop filter (near 0.15 mV
-* of null shift). The output devices are standard-threshold, to keep their 105 C leakage far
-* under a quarter LSB.
+* output mirrors divide by 60, so one LSB is about 1.7 nA into the loop filter (near 0.17 mV
+* of null shift). That reach covers four sigma of the sense OTA's offset, about 0.8 mV over
+* 30 samples, with its -0.7 mV mean at -40 C. The output devices are standard-threshold, to
+* keep their 105 C leakage far under a quarter LSB.
 
 * reference diode, ten units of 100 nA
 xnref1 ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -81,7 +82,7 @@ xsp4 nb4 trim_m4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16
 xssn psrc trim_s sum vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xssp psw trim_s vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* source path, 10:1, 7:1 and 1:1 into out
+* source path, 10:1, 6:1 and 1:1 into out
 xpsd1 psrc psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpsd2 psrc psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpsd3 psrc psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -99,12 +100,11 @@ xndd3 ndiv ndiv vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=
 xndd4 ndiv ndiv vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xndd5 ndiv ndiv vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xndd6 ndiv ndiv vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xndd7 ndiv ndiv vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xndo pdiv ndiv vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdd pdiv pdiv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdo out pdiv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sink path, 10:1 then 7:1 out of out
+* sink path, 10:1 then 6:1 out of out
 xpkd1 sum sum psw vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpkd2 sum sum psw vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpkd3 sum sum psw vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -122,6 +122,5 @@ xnkd3 nsnk nsnk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=
 xnkd4 nsnk nsnk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnkd5 nsnk nsnk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnkd6 nsnk nsnk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnkd7 nsnk nsnk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnko out nsnk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "welkin_rx" / "spec"
 OUT = ROOT / "doc" / "img"
-CORNERS = ["tt", "slow_cold", "fast_hot"]
+CORNERS = ["tt", "slow_cold", "fast_hot", "ff_hot_high"]
 UI = 2e-9
 FIRST = 2e-9 + 127 * UI
 
@@ -57,9 +57,9 @@ def transimpedance():
            "Differential transimpedance, dark", grid="both")
 
 
-def eye(corner):
+def eye(corner, bench="prbs", data="eye.dat", name=None, title=None):
     """Fold the second PRBS7 period into a two-UI eye."""
-    times, values = read_columns(RUN / "prbs" / corner / "eye.dat")
+    times, values = read_columns(RUN / bench / corner / data)
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     span = 2 * UI
     trace_t, trace_v = [], []
@@ -73,8 +73,33 @@ def eye(corner):
         trace_t.append(phase)
         trace_v.append(value * 1e3)
     axes.plot(trace_t, trace_v, color="tab:blue", linewidth=0.5, alpha=0.5)
-    finish(figure, axes, f"eye_{corner}", "time in two UI (s)", "outp - outn (mV)",
-           f"PRBS7 eye at 500 Mb/s, {corner}, extracted core", legend=False)
+    finish(figure, axes, name or f"eye_{corner}", "time in two UI (s)", "outp - outn (mV)",
+           title or f"PRBS7 eye at 500 Mb/s, {corner}, extracted core", legend=False)
+
+
+def both_modes():
+    """Plot the dark transimpedance in the high-gain and the low-gain mode at every corner."""
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for number, corner in enumerate(CORNERS):
+        colour = f"C{number}"
+        for data, style, mode in (("ac_0.dat", "-", "high gain"), ("ac_lo_0.dat", "--", "low gain")):
+            frequency, magnitude = read_columns(RUN / "ac" / corner / data)
+            axes.semilogx(frequency, magnitude, color=colour, linestyle=style, linewidth=0.9,
+                          label=f"{corner}, {mode}")
+    axes.set_ylim(40, 95)
+    finish(figure, axes, "transimpedance_modes", "frequency (Hz)", "|Z| (dBOhm)",
+           "Differential transimpedance in both modes, dark, extracted core", grid="both")
+
+
+def supply_rejection():
+    """Plot the differential output over the supply ripple at every corner, dark."""
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        frequency, gain = read_columns(RUN / "supply" / corner / "supply_0.dat")
+        axes.semilogx(frequency, gain, label=corner)
+    axes.axhline(-20, color="0.5", linestyle=":", linewidth=0.9)
+    finish(figure, axes, "supply_rejection", "frequency (Hz)", "|outp - outn| / |vdd| (dB)",
+           "Supply to differential output, dark, extracted core", grid="both")
 
 
 def read_table(path):
@@ -153,6 +178,13 @@ if __name__ == "__main__":
     for corner in CORNERS:
         print(f"plot: eye at {corner}")
         eye(corner)
+    print("plot: transimpedance in both modes")
+    both_modes()
+    print("plot: supply rejection")
+    supply_rejection()
+    print("plot: overload eye at tt")
+    eye("tt", "overload", "overload.dat", "eye_overload_tt",
+        "Low-gain mode, PRBS7 from 0 to 1 mA, tt, extracted core")
     print("plot: input noise")
     input_noise()
     print("plot: offset against trim code")

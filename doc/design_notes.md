@@ -49,6 +49,7 @@ from block-level scratch decks at the corner named, unless a bench of the projec
 | With 12.5 kOhm input resistors the midband fell by 0.84 dB and the peaking was still 2.15 dB at tt (`ac`) | The sense gates then load the post-amplifier output inside the band | Not adopted |
 | The loop filter (70 by 70 um) and the fixed sink's gate capacitor (32 by 32 um) were single MIM devices | The kit's MIM units are characterised up to 30 by 30 um | Units of 28.58 um and 22.63 um with the same total area |
 | A 5 uA standing current could not absorb the input current error of either sign | The loop adds current to `in` only by turning its sink down, so an error larger than the standing current opens the loop | 10 uA standing current, and the trim bench refuses a part whose controlled sink carries less than a quarter of the fixed sink's current |
+| Sigma of the untrimmed offset over the trim reach read 0.2502 at the crossing ss_cold_low (`make crossings`) and 0.243 at slow_cold (`trim`, ten samples), against the specification's 0.25 | The untrimmed offset is the sense OTA's, about 0.82 mV sigma over 30 extracted samples at slow_cold (0.66 mV over 30 schematic ones), with a -0.7 mV mean from its unequal drain voltages. The ten fixed samples read 0.95 mV since the new devices moved every later draw, and the reach at -40 C with the resistors high was 3.8 mV | The DAC's output mirrors divide by 6 in place of 7, for a reach of 4.4 mV there and 0.217 at slow_cold. One LSB is then at most about 0.21 mV |
 
 ## Post-amplifier
 
