@@ -9,7 +9,7 @@ sign-off runs too. The rows are the sign-off's own, judged by `signoff sim` as p
 below, failures included. Trim rows are over ten fixed-seed mismatch samples at each crossing. The receiver
 runs with the extracted core and the schematic of every other block, which `signoff sim` labels "on the
 schematic". The core runs extracted.
-The sources were those of commit 24cc7e8.
+The sources were those of commit dc08835.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and MIM capacitors |
 | --- | --- | --- | --- | --- |
@@ -21,14 +21,14 @@ The sources were those of commit 24cc7e8.
 
 ## Receiver
 
-`signoff sim crossings/welkin_rx.toml ac noise stab startup prbs trim model supply overload powerdown modechange --corner ff_hot_high,ss_cold_low,ff_hot_lowvdd,ff_cold_high,ss_hot_low` exited with status 1.
+`signoff sim crossings/welkin_rx.toml ac noise stab startup prbs trim model supply overload powerdown modechange --corner ff_hot_high,ss_cold_low,ff_hot_lowvdd,ff_cold_high,ss_hot_low` exited with status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Differential transimpedance to the post-amplifier output | at least 68 | 78.988 | dBOhm | ff_hot_lowvdd | 78.988 | 84.866 | met on the schematic |
 | -3 dB bandwidth | at least 250 | 286.02 | MHz | ff_hot_high | 286.02 | 655.29 | met on the schematic |
-| Peaking of the transimpedance | at most 2 | 1.1762 | dB | ff_cold_high | 0.68388 | 1.1762 | met on the schematic |
-| Offset-cancellation high-pass corner | at most 1000 | 214.4 | kHz | ss_cold_low | 87.17 | 214.4 | met on the schematic |
+| Peaking of the transimpedance | at most 2 | 1.1762 | dB | ff_cold_high | 0.68394 | 1.1762 | met on the schematic |
+| Offset-cancellation high-pass corner | at most 1000 | 214.4 | kHz | ss_cold_low | 87.179 | 214.4 | met on the schematic |
 | Integrated input noise, 1 kHz to 250 MHz | at most 250 | 92.815 | nA | ss_hot_low | 63.235 | 92.815 | met on the schematic |
 | Integrated input noise, 1 kHz to 250 MHz (stretch) | at most 150 | 92.815 | nA | ss_hot_low | 63.235 | 92.815 | met on the schematic (stretch) |
 | Bit errors on PRBS7 at 500 Mb/s, typical corner | at most 0 | 0 |  | ff_hot_high | 0 | 0 | met on the schematic |
@@ -36,31 +36,31 @@ The sources were those of commit 24cc7e8.
 | Deterministic eye height at 500 Mb/s | at least 50 | 310.56 | mV | ff_hot_lowvdd | 310.56 | 485.1 | met on the schematic |
 | Deterministic eye width at 500 Mb/s | at least 0.6 | 0.945 | UI | ff_hot_high | 0.945 | 0.99 | met on the schematic |
 | Supply power | at most 20 | 12.551 | mW | ff_hot_high | 5.7285 | 12.551 | met on the schematic |
-| Differential output offset after trim | at least -3, at most 3 | -0.0963 | mV | ss_hot_low sample 2 | -0.0963 | 0.0907 | met on the schematic |
-| Sigma of untrimmed offset over trim reach, at most 1/4 | at most 0.25 | 0.25016 |  | ss_cold_low, sigma of 10 samples | 0.18181 | 0.25016 | missed on the schematic |
-| Offset sigma before trim (reported) | no limit | 0.93638 | mV | ff_hot_high, sigma of 10 samples | 0.93008 | 0.98214 | measured on the schematic (stretch) |
-| Offset sigma after trim (reported) | no limit | 0.067457 | mV | ff_hot_high, sigma of 10 samples | 0.035741 | 0.067457 | measured on the schematic (stretch) |
+| Differential output offset after trim | at least -3, at most 3 | -0.1072 | mV | ff_hot_high sample 2 | -0.1072 | 0.1048 | met on the schematic |
+| Sigma of untrimmed offset over trim reach, at most 1/4 | at most 0.25 | 0.22409 |  | ss_cold_low, sigma of 10 samples | 0.1517 | 0.22409 | met on the schematic |
+| Offset sigma before trim (reported) | no limit | 0.93208 | mV | ff_hot_high, sigma of 10 samples | 0.92224 | 0.97194 | measured on the schematic (stretch) |
+| Offset sigma after trim (reported) | no limit | 0.067146 | mV | ff_hot_high, sigma of 10 samples | 0.040399 | 0.067146 | measured on the schematic (stretch) |
 | Phase margin of the main and replica TIA loops | at least 45 | 59.626 | deg | ss_cold_low | 59.626 | 84.156 | met on the schematic |
 | Phase margin of the offset-cancellation loop | at least 45 | 78.858 | deg | ff_cold_high | 78.858 | 84.908 | met on the schematic |
 | Residue 10 to 20 ns after a 1 ns input pulse | at most 5 | 0.20384 | % | ff_hot_high | 0.023947 | 0.20384 | met on the schematic |
-| Settling time after the supply ramp | at most 20 | 10.989 | us | ff_hot_high | 8.8741 | 10.989 | met on the schematic |
+| Settling time after the supply ramp | at most 20 | 10.99 | us | ff_hot_high | 8.8741 | 10.99 | met on the schematic |
 | Model -3 dB bandwidth against transistors | at most 10 | 0.185 | % | ff_cold_high | 0.088 | 0.185 | met on the schematic |
 | Model sensitivity at a BER of 1e-12 (stretch) | at most 3 | 2.7646 | uA OMA | ss_hot_low | 1.5846 | 2.7646 | met on the schematic (stretch) |
-| Controlled return sink current over the fixed sink's, after trim, dark | at least 0.25 | 0.849 |  | ss_cold_low sample 4 | 0.849 | 1.144 | met on the schematic |
-| Output common mode after start-up, against the live operating point | at most 20 | 0.0005 | mV | ff_cold_high | 0.0001 | 0.0005 | met on the schematic |
-| Pulse response after start-up, over the live part's | at least 0.8, at most 1.25 | 0.99901 |  | ff_hot_high | 0.99901 | 1.0051 | met on the schematic |
-| Null shift of one trim LSB (reach over 31), dark | at most 0.25 | 0.17599 | mV | ff_hot_high sample 2 | 0.11456 | 0.17599 | met on the schematic |
-| Offset after trim in trim LSB, dark | at least -1, at most 1 | 0.5969 |  | ff_cold_high sample 10 | -0.5655 | 0.5969 | met on the schematic |
+| Controlled return sink current over the fixed sink's, after trim, dark | at least 0.25 | 0.818 |  | ss_cold_low sample 3 | 0.818 | 1.045 | met on the schematic |
+| Output common mode after start-up, against the live operating point | at most 20 | 0.0005 | mV | ff_hot_high | 0.0001 | 0.0005 | met on the schematic |
+| Pulse response after start-up, over the live part's | at least 0.8, at most 1.25 | 0.99904 |  | ff_hot_high | 0.99904 | 1.0051 | met on the schematic |
+| Null shift of one trim LSB (reach over 31), dark | at most 0.25 | 0.2083 | mV | ff_hot_high sample 2 | 0.12794 | 0.2083 | met on the schematic |
+| Offset after trim in trim LSB, dark | at least -1, at most 1 | 0.5174 |  | ss_cold_low sample 8 | -0.5147 | 0.5174 | met on the schematic |
 | Peak-to-peak output common mode over the second PRBS period | at most 100 | 15.717 | mV | ss_cold_low | 9.1651 | 15.717 | met on the schematic |
-| Smallest Vds - Vdsat of the post-amplifier pair and tail, and of its copy, over the second PRBS period | at least 0 | 52.267 | mV | ff_hot_high | 52.267 | 168.69 | met on the schematic |
-| Model output offset against the transistors', worst of 17 trim codes, in the smaller LSB of the two signs | at most 1 | 0.3761 |  | ff_hot_high | 0.2339 | 0.3761 | met on the schematic |
+| Smallest Vds - Vdsat of the post-amplifier pair and tail, and of its copy, over the second PRBS period | at least 0 | 52.266 | mV | ff_hot_high | 52.266 | 168.69 | met on the schematic |
+| Model output offset against the transistors', worst of 17 trim codes, in the smaller LSB of the two signs | at most 1 | 0.3736 |  | ff_hot_high | 0.2294 | 0.3736 | met on the schematic |
 | Largest differential output over the supply ripple, 1 kHz to 1 GHz | at most -20 | -28.667 | dB | ff_hot_high | -33.734 | -28.667 | met on the schematic |
 | Phase margin of the inverter supply feed's servo loop | at least 45 | 62.839 | deg | ss_cold_low | 62.839 | 94.617 | met on the schematic |
 | -3 dB bandwidth at the fast, hot, high-supply crossing with the passives high | at least 275 | 286.02 | MHz | ff_hot_high | 286.02 | 655.29 | met on the schematic |
-| Current from vdd with pd high, lit with 1 mA and dark, either direction | at most 20 | 0.62314 | uA | ff_hot_high | 0.0074555 | 0.62314 | met on the schematic |
+| Current from vdd with pd high, lit with 1 mA and dark, either direction | at most 20 | 0.62316 | uA | ff_hot_high | 0.0074555 | 0.62316 | met on the schematic |
 | outn minus outp with pd high | at least 50 | 1668 | mV | ss_hot_low | 1668 | 1849.2 | met on the schematic |
 | Smaller of V(in) and vdd minus V(in) with pd high and 1 mA into in | at least 0 | 767.18 | mV | ff_hot_high | 767.18 | 804.22 | met on the schematic |
-| Time from pd falling until outp minus outn stays within 3 mV of the live state | at most 20 | 12.278 | us | ss_hot_low | 10.484 | 12.278 | met on the schematic |
+| Time from pd falling until outp minus outn stays within 3 mV of the live state | at most 20 | 12.242 | us | ss_hot_low | 10.459 | 12.242 | met on the schematic |
 | Pulse response after the wake, over the live part's | at least 0.8, at most 1.25 | 0.99881 |  | ff_hot_high | 0.99881 | 1.0049 | met on the schematic |
 | Time from a gain_lo edge until outp minus outn stays within 3 mV of the new mode's live state | at most 20 | 12.465 | us | ff_hot_high | 6.1646 | 12.465 | met on the schematic |
 | Bit errors on one PRBS7 period after each gain_lo edge and after 10 us of 1 mA in the high-gain mode | at most 0 | 0 |  | ff_hot_high | 0 | 0 | met on the schematic |
@@ -73,25 +73,10 @@ The sources were those of commit 24cc7e8.
 | Bit errors on PRBS7 from 0 to 1 mA in the low-gain mode | at most 0 | 0 |  | ff_hot_high | 0 | 0 | met on the schematic |
 | Eye width on PRBS7 from 0 to 1 mA in the low-gain mode | at least 0.6 | 0.95 | UI | ff_hot_high | 0.95 | 0.98 | met on the schematic |
 | Eye height on PRBS7 from 0 to 1 mA in the low-gain mode | at least 50 | 419.78 | mV | ss_cold_low | 419.78 | 565.06 | met on the schematic |
-| Output offset at a 0.5 mA mean in the low-gain mode, trim code 0 | at least -3, at most 3 | 0.32337 | mV | ff_hot_high | 0.095068 | 0.32337 | met on the schematic |
+| Output offset at a 0.5 mA mean in the low-gain mode, trim code 0 | at least -3, at most 3 | 0.32323 | mV | ff_hot_high | 0.094966 | 0.32323 | met on the schematic |
 | Bit errors on PRBS7 from 0 to 40 uA in the low-gain mode | at most 0 | 0 |  | ff_hot_high | 0 | 0 | met on the schematic |
 | Eye height on PRBS7 from 0 to 40 uA in the low-gain mode | at least 50 | 52.645 | mV | ff_hot_lowvdd | 52.645 | 89.704 | met on the schematic |
-| Output offset in the low-gain mode, dark, at the code that the trim chose in the high-gain mode | at least -3, at most 3 | -1.262 | mV | ff_hot_high sample 4 | -1.262 | -0.2193 | met on the schematic |
-
-Its last lines were:
-
-```
-row lowgain_oc_stability, met on the schematic: 78.0882 deg (at least 45) at ff_cold_high; 15 values from 78.088 to 88.076
-row overload_errors, met on the schematic: 0 (at most 0) at ff_hot_high; 5 values from 0 to 0
-row overload_eye_width, met on the schematic: 0.95 UI (at least 0.6) at ff_hot_high; 5 values from 0.95 to 0.98
-row overload_eye_height, met on the schematic: 419.781 mV (at least 50) at ss_cold_low; 5 values from 419.78 to 565.06
-row overload_offset, met on the schematic: 0.323372 mV (at least -3, at most 3) at ff_hot_high; 5 values from 0.095068 to 0.32337
-row lowgain_floor_errors, met on the schematic: 0 (at most 0) at ff_hot_high; 5 values from 0 to 0
-row lowgain_floor_eye, met on the schematic: 52.645 mV (at least 50) at ff_hot_lowvdd; 5 values from 52.645 to 89.704
-row lowgain_offset, met on the schematic: -1.262 mV (at least -3, at most 3) at ff_hot_high sample 4; 50 values from -1.262 to -0.2193
-Not a sign-off. Schematic of postamp, oc_loop, trim_dac; runs in build/crossings/receiver/spec
-child process exited abnormally
-```
+| Output offset in the low-gain mode, dark, at the code that the trim chose in the high-gain mode | at least -3, at most 3 | -1.6089 | mV | ff_hot_high sample 5 | -1.6089 | -0.1721 | met on the schematic |
 
 ## Core
 
