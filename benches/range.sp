@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 
 * step the amplitude in uA, one waveform file each
-foreach amplitude 40 60 80 100 120 160 200 250 300 400
+foreach amplitude 40 60 80 100 120 160 200 250 300 400 500 600 800 1000
   let high = $amplitude*1e-6
   let mean = high/2
   alterparam iph_high = $&high

@@ -35,4 +35,7 @@ foreach amplitude [lsort -integer [dict keys $eyes]] {
     puts [format "range: %d uA, eye %.1f mV by %.3f UI, %d bit errors" $amplitude \
         [expr {1000.0 * [dict get $eye height]}] [dict get $eye width] [dict get $eye errors]]
 }
+if {$largest == [lindex [lsort -real [dict keys $eyes]] end]} {
+    puts "range: every amplitude run is clean, so the largest clean one lies higher"
+}
 puts "largest_clean_ua = $largest"

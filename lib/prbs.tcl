@@ -49,3 +49,23 @@ proc prbs::pwl {bits ui edge start low high mean} {
     lappend points $time $level
     return $points
 }
+
+# Write a photocurrent source into in as a SPICE PWL file, four points a line
+#
+# header holds the file's comment lines, without their asterisks, and points is a flat list of
+# time and value fields already written as SPICE numbers or parameters.
+proc prbs::write_source {path header points} {
+    set out [open $path w]
+    foreach line $header {
+        puts $out "* $line"
+    }
+    puts -nonewline $out "Iph 0 in pwl("
+    set count 0
+    foreach {time value} $points {
+        if {$count % 4 == 0} { puts -nonewline $out "\n+ " }
+        puts -nonewline $out "$time $value "
+        incr count
+    }
+    puts $out ")"
+    close $out
+}

@@ -91,4 +91,14 @@ test prbs-source-current "the committed PRBS7 source is what its generator write
     expr {$written eq $committed}
 } -result 1
 
+test prbs-write-source "a source file holds its header and four points a line" -body {
+    set path [makeFile {} source.inc]
+    prbs::write_source $path {"first line" "second line"} {0n 1u 1n 2u 2n 3u 3n 4u 4n 5u}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    removeFile source.inc
+    set text
+} -result "* first line\n* second line\nIph 0 in pwl(\n+ 0n 1u 1n 2u 2n 3u 3n 4u \n+ 4n 5u )\n"
+
 cleanupTests
