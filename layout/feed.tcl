@@ -100,16 +100,21 @@ foreach y $bypass_rows {
     }
 }
 
+# place a row of 0.35 um res_high_po units centred at x and y
+# Returns the heights of the units' lower and upper terminal pads and of the ring's lower and upper straps.
+proc resistor_row {name l count x y} {
+    place $name sky130_fd_pr__res_high_po_0p35 [list l $l nx $count viagb 100 viagt 100] $x $y
+    set reach [expr {$l / 2.0 + 0.9975}]
+    set ring [expr {$l / 2.0 + 2.645}]
+    return [list [on_grid [expr {$y - $reach}]] [on_grid [expr {$y + $reach}]] [expr {$y - $ring}] [expr {$y + $ring}]]
+}
+
 puts "feed: dividers"
 
 # place the divider row: dummy, sense units 1 to 9, reference units 10 to 19, dummy
 set divider_x 75.325
 set divider_y 22.91
-place xdivider sky130_fd_pr__res_high_po_0p35 {l 40 nx 21 viagb 100 viagt 100} $divider_x $divider_y
-set unit_low [on_grid [expr {$divider_y - 20.9975}]]
-set unit_high [on_grid [expr {$divider_y + 20.9975}]]
-set divider_ring_low [expr {$divider_y - 22.645}]
-set divider_ring_high [expr {$divider_y + 22.645}]
+lassign [resistor_row xdivider 40 21 $divider_x $divider_y] unit_low unit_high divider_ring_low divider_ring_high
 proc divider_unit {i} {
     return [expr {$::divider_x + ($i - 10) * 0.83}]
 }
@@ -287,11 +292,7 @@ wire metal2 0.3 $drain_x 89.3 $drain_x $gate_highest
 # place the pair's source halves: dummy, ref, sense, sense, ref, dummy
 set halves_x 70.09
 set halves_y 77.79
-place xhalves sky130_fd_pr__res_high_po_0p35 {l 20 nx 6 viagb 100 viagt 100} $halves_x $halves_y
-set halves_low [on_grid [expr {$halves_y - 10.9975}]]
-set halves_high [on_grid [expr {$halves_y + 10.9975}]]
-set halves_ring_low [expr {$halves_y - 12.645}]
-set halves_ring_high [expr {$halves_y + 12.645}]
+lassign [resistor_row xhalves 20 6 $halves_x $halves_y] halves_low halves_high halves_ring_low halves_ring_high
 set units {}
 for {set i 0} {$i < 6} {incr i} {
     lappend units [expr {$halves_x + ($i - 2.5) * 0.83}]
