@@ -2,7 +2,7 @@
 """Generates the datasheet plots in doc/img from the waveforms of the last sign-off run.
 
 Reads build/signoff/welkin_rx/spec, which `signoff run signoff/welkin_rx.toml` (or `make check`)
-leaves: the ac, prbs and stab benches' waveforms and the model bench's transistor and model runs.
+leaves: the ac, prbs, stab, supply and overload benches' waveforms and the model bench's transistor and model runs.
 Give the run as the argument, for example "make check on commit 0123abc"; every plot names it.
 """
 import pathlib
