@@ -124,19 +124,29 @@ a second-order low-pass holds far above the band. The core bandwidth comes from 
 | Bit errors after each `gain_lo` edge and after 1 mA in the high-gain mode | 0 | 0 | 0 | 0 | 0 |
 | Recovery after 10 us of 1 mA in the high-gain mode | at most 20 us | 7.0 | 8.0 | 7.1 | 8.8 |
 
-Every row in this table is the project's own. The low-gain noise is the worse of dark, 20 uA and 0.5 mA, where
-the photodiode's own shot noise would exceed it.
+Every row in this table is the project's own. The low-gain noise is the worst of dark, 20 uA and 0.5 mA (the last);
+at the 0.5 mA mean the photocurrent's own shot noise is about 200 nA over the same band.
+
+`make crossings` on commit dc08835 ran every receiver bench and the core's bench at ff_hot_high and at four
+further crossings of the specification's ranges (slow and cold with low passives, fast and hot at 1.71 V, fast
+and cold with high passives, slow and hot with low passives), and every row, the model's included, was met at
+every one; the report is [doc/crossings.md](doc/crossings.md). The thinnest margins there are the low-gain floor's
+eye (52.6 mV against 50 mV, fast and hot at 1.71 V) and the untrimmed offset over the trim reach (0.224 against
+0.25, slow and cold with low passives).
 
 ### Modes
 
 | `gain_lo` | `pd` | Mode | What it meets |
 | --- | --- | --- | --- |
-| low | low | high gain | every row of the specification, from the dark level to PRBS7 from 0 to 40 uA, and PRBS7 without error up to 250 uA peak-to-peak at tt |
+| low | low | high gain | every row of the specification, and PRBS7 with no error and an eye at least 0.6 UI wide up to 1 mA at tt and fast_hot and 0.8 mA at slow_cold |
 | high | low | low gain | PRBS7 from 0 to 1 mA on a 0.5 mA mean, and the specification's own 0 to 40 uA with a 50 mV eye, about 1.9 kOhm of differential transimpedance at tt |
 | any | high | powered down | at most 1 uA from vdd at every corner, a static zero on the outputs, the input inside the rails with 1 mA of light |
 
 Both pins may change at any time. A `gain_lo` edge settles within 12.5 us and a wake within 12.2 us over the
-four corners. Together the two modes cover photocurrents from the model's sensitivity of 2.15 uA OMA at tt in the
+four corners. The high-gain mode's largest clean amplitudes come from `make range` on the sources of commit
+4a5fe4c, which stepped PRBS7 from 40 uA to 1 mA: at tt and fast_hot every step was clean (0.63 UI at 1 mA), and at
+slow_cold the eye closed to 0.59 UI at 1 mA. Past about 250 uA the clamp holds the input, and the eye narrows
+steadily, so the low-gain mode is the one for strong light (0.95 to 0.98 UI at 1 mA). Together the two modes cover photocurrents from the model's sensitivity of 2.15 uA OMA at tt in the
 high-gain mode to 1 mA peak-to-peak in the low-gain mode, a ratio of about 470 (26.7 dB of optical power).
 
 ### Behavioural model

@@ -42,7 +42,7 @@ together.
 
 | `gain_lo` | `pd` | Mode | Use |
 | --- | --- | --- | --- |
-| low | low | high gain | every row of the specification; PRBS7 without error up to @RANGE |
+| low | low | high gain | every row of the specification; PRBS7 without error up to 0.8 mA (`make range`) |
 | high | low | low gain | optical power up to 1 mA of photocurrent on a 0.5 mA mean |
 | any | high | powered down | the macro draws at most 0.8 uA, and the outputs rest at a static zero |
 
@@ -51,8 +51,8 @@ with 50 fF across it, and the offset loop switches in a return of 16 degenerated
 current on both inputs and five more filter units. The differential transimpedance falls to 63.1 to 67.1 dBOhm
 over the corners, the bandwidth rises to 671 to 957 MHz, and PRBS7 from 0 to 1 mA gives an eye of 455 to 565 mV
 and 0.95 to 0.98 UI with no error. The mode still passes the specification's own input (0 to 40 uA) with an eye
-of 57 to 90 mV, so the two modes overlap. Its input noise, 263 to 409 nA over 1 kHz to 251 MHz, is well below the
-shot noise of the photocurrents that need it.
+of 57 to 90 mV, so the two modes overlap. Its input noise, 263 to 409 nA over 1 kHz to 251 MHz at the 0.5 mA mean, is of the
+order of that current's own shot noise (about 200 nA over the band) and far below the signal that needs the mode.
 
 With `pd` high every block takes its own bias reference to vss and lifts its PMOS bias nodes to vdd, the supply
 feed turns off, and the post-amplifier opens every resistor path from vdd, with `outp` at vss and `outn` at vdd
