@@ -295,13 +295,16 @@ their own drains, and LVS catches it.
 ## Planted faults
 
 `signoff run` plants each fault in a copy of the project and requires a check that passes without it to fail.
+The figures are from the fault runs of `signoff run signoff/welkin_rx.toml --only faults` on commit af2ee90 with the
+new fault added.
 
 | Fault | Patch | Caught by |
 | --- | --- | --- |
 | The post-amplifier inputs exchanged in the top cell | `tests/faults/swapped_postamp_inputs.patch` | `function_typical` (bit errors on PRBS7) |
 | Four of bit 3's eight unit sinks wired to bit 2, so bit 2 weighs 8 units and bit 3 four, and codes 4 and 8 trade places | `tests/faults/dac_bit3_units_on_bit2.patch` | `model_offset_agreement`: the model's offset against code, two straight halves, misses the transistors' by 4.0 to 4.3 LSB |
 | The gates of the main side's NC devices wired to their own drains | `tests/faults/nc_gate_on_own_drain.patch` | LVS of the drawn core |
-| The low-gain filter switch driven by the complement of `gain_lo`, so that the extra filter units hang on `filt` in the high-gain mode and float in the low-gain mode | `tests/faults/lowgain_filter_on_complement.patch` | `lowgain_peaking` |
+| The low-gain return's series switch on `ret` driven by the complement of `gain_lo`, so that the large return stays on `in` in the high-gain mode | `tests/faults/lowgain_return_on_complement.patch` | `return_sink_range`: the controlled sink carries 0.10 to 0.14 of the fixed sink's current on all 30 samples |
+| The low-gain filter switch driven by the complement of `gain_lo`, so that the extra filter units hang on `filt` in the high-gain mode and float in the low-gain mode | `tests/faults/lowgain_filter_on_complement.patch` | not caught, a listed miss in `signoff/pending`: the low-gain peaking rises to 1.80 dB at tt against 2 dB and the wake to 19.96 us at ff_hot_high against 20 us, and every row is still met |
 
 ## Layout of the project
 

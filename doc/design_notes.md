@@ -209,3 +209,4 @@ within 1 % of its new level 5 to 8 us after each change, and never reached a rai
 | The overload offset read 2.06 mV at ff_hot_high (overload), and 4.2 mV at 0.53 mA (scratch DC deck), with 16 units of 10 kOhm | The sense OTA's output stays linear only up to about 1.0 V at the hot corners, and the high resistor corner needs the most drive there | Units of 8 kOhm, which carry 0.56 mA with `filt` near 1.0 V at ff_hot_high (1.15 mV), and more switched filter capacitance for the higher transconductance |
 | On 0 to 1 mA at slow_cold the TIA output ran from 0.02 to 1.62 V and the input rose to 1.48 V (scratch copy of the overload deck), with an lvt gain switch | The switch's source sits at the input's 0.85 V, so with the body effect it ran from 0.34 kOhm at fast_hot to 1.2 kOhm at slow_cold. The low-gain transimpedance spread over 7.3 dB, and the switch turned itself off as the input rose | A native switch of the same capacitance (0.33 to 0.46 kOhm) and a shorter resistor. The spread is 4.3 dB, the input stays within 0.71 to 0.95 V at slow_cold, and the floor eye at fast_hot is 70 mV |
 | A scratch deck for the mode change stopped with "unknown parameter (r)" | ngspice's current source takes no repeat in its PWL, though a voltage source does | The scratch deck repeats the pattern with a voltage source and a transconductance |
+| The planted fault that drives the low-gain filter switch from the complement of `gain_lo` was no longer caught by `lowgain_peaking` (`make check`, faults) | With the drawn core and the post-amplifier's gain near 1.6 the low-gain loop crosses over lower, so the slip lifts the peaking only to 1.80 dB at tt, and it slows the wake to 19.96 us at ff_hot_high, both inside their limits | The fault stays in as a listed miss, and a second slip, the return's series switch on the complement, is caught by `return_sink_range` on every sample |
