@@ -6,8 +6,9 @@ amplifier at 500 Mb/s. It is a hard SKY130 macro at 1.8 V with a six-bit offset 
 and the figures of every row are in the results tables of the README; this page adds the curves, the conditions
 behind them and how to use the model.
 
-Every figure on this page comes from one run: @RUN (`signoff run signoff/welkin_rx.toml`). The plots were made
-from that run's waveforms by `python3 scripts/plot_datasheet.py "@RUN"`, and each names that run in its corner. In
+Every figure on this page comes from one run: `make check` on commit 52da7ce (`signoff run signoff/welkin_rx.toml`),
+except the high-gain range, which `make range` gave on the same circuit. The plots were made
+from that run's waveforms by `python3 scripts/plot_datasheet.py "make check on commit 52da7ce"`, and each names that run in its corner. In
 that run the core (both TIAs, the dummy, the negative-capacitance cell and the supply feed) is its extracted
 layout and every other block is its schematic; curves marked "model" are the Verilog-A model fitted at that
 corner. The corners are tt (27 C, 1.8 V), slow_cold (ss, -40 C, 1.71 V, resistors and MIM capacitors high),
@@ -81,7 +82,7 @@ high-pass skirt below.
 
 ![Differential transimpedance in both modes, dark, extracted core](img/transimpedance_modes.png)
 
-Solid: the high-gain mode. Dashed: the low-gain mode, about 18 dB lower and wider, with its own high-pass corner
+Solid: the high-gain mode. Dashed: the low-gain mode, about 17 dB lower and wider, with its own high-pass corner
 of 134 to 215 kHz.
 
 ## Noise
