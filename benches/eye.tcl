@@ -20,10 +20,7 @@ if {[catch {
     simlog::check [file join $folder run.log]
     set results {}
     foreach spec $specs {
-        set window [eye::window $spec]
-        lassign [eye::read_waveform [file join $folder [dict get $window file]]] times values
-        set eye [eye::measure $times $values [prbs::prbs7] [dict get $window first] $prbs::ui]
-        lappend results [dict get $window prefix] $eye
+        lappend results {*}[eye::measure_window $folder $spec]
     }
 } message]} {
     puts stderr "eye: $message"

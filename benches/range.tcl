@@ -19,10 +19,7 @@ if {[catch {
         if {![regexp {range_([0-9]+)\.dat$} $path -> amplitude]} {
             error "no amplitude in the name of $path"
         }
-        lassign [eye::read_waveform $path] times values
-        set first [expr {$prbs::start + 127 * $prbs::ui}]
-        set eye [eye::measure $times $values [prbs::prbs7] $first $prbs::ui]
-        dict set eyes $amplitude $eye
+        dict set eyes $amplitude [lindex [eye::measure_window $folder [file tail $path]] 1]
     }
     set largest [eye::largest_clean $eyes 0.6]
 } message]} {

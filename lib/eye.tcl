@@ -133,6 +133,16 @@ proc eye::window {spec} {
     return [dict create file $file first [expr {double($first)}] prefix $prefix]
 }
 
+# Measure the PRBS7 eye of one window of a run folder, given as eye::window takes it
+#
+# Returns the window's prefix and the eye as eye::measure returns it.
+proc eye::measure_window {folder spec} {
+    set window [window $spec]
+    lassign [read_waveform [file join $folder [dict get $window file]]] times values
+    set eye [measure $times $values [prbs::prbs7] [dict get $window first] $prbs::ui]
+    return [list [dict get $window prefix] $eye]
+}
+
 # Return the largest amplitude whose eye is clean, every smaller amplitude being clean too
 #
 # eyes is a dict from amplitude to an eye as eye::measure returns it. An eye is clean with no bit

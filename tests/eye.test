@@ -186,6 +186,10 @@ test log-missing "a missing log fails" -body {
     simlog::check [file join $scratch none.log]
 } -returnCodes error -match glob -result "*no simulator log*"
 
+test eye-measure-window-missing "a window whose waveform file is missing fails" -body {
+    eye::measure_window [file join $root tests cases] absent.dat
+} -returnCodes error -match glob -result {*absent.dat*}
+
 test eye-window-default "a bare file takes the second period of the prbs bench" -body {
     set window [eye::window eye.dat]
     list [dict get $window file] [format %.4g [dict get $window first]] [dict get $window prefix]
