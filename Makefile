@@ -36,12 +36,14 @@ pending:
 	@echo "Pending items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 
-# draw the core from the kit's generators
-core-gds:
+# draw one block from the kit's generators (make gds-postamp writes build/layout/postamp.gds)
+gds-%:
 	@mkdir -p build/layout
-	@rm -f build/layout/core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-	@test -s build/layout/core.gds
+	@rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl
+	@test -s build/layout/$*.gds
+
+core-gds: gds-core
 
 # drawn core: DRC, LVS, extraction and its bandwidth row, then the cross-side coupling
 layout: core-gds
