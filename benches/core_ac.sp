@@ -1,5 +1,5 @@
 * welkin-rx core small-signal response
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/core.spice
 .include design/postamp.spice
 

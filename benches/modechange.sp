@@ -1,5 +1,5 @@
 * welkin-rx mode changes and overload recovery
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/welkin_rx.spice
 .include benches/supply.inc
 .include benches/load.inc

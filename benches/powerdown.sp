@@ -1,5 +1,5 @@
 * welkin-rx power-down and wake
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/welkin_rx.spice
 .include benches/load.inc
 .include benches/receiver.inc
