@@ -1,9 +1,10 @@
 * welkin-rx small-signal response
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/welkin_rx.spice
 .include benches/supply.inc
 .include benches/load.inc
 .include benches/receiver.inc
+.include benches/probes.inc
 
 * photocurrent, 0.4 A/W, unit AC current
 .param responsivity=0.4
@@ -33,17 +34,14 @@ foreach mode 0 1
     reset
     op
 
-    * smallest Vds - Vdsat over the signal path, the next stage included
-    * The core is simulated from its extracted layout, whose devices are renumbered, so only
-    * the blocks after it and the return are listed.
+    * smallest Vds - Vdsat over the signal path, the next stage included, read from the probes
     set worst = 10
-    foreach device xdut.xoc.xnret.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xoc.xnretr.msky130_fd_pr__nfet_01v8_lvt xdut.xoc.xpret.msky130_fd_pr__pfet_01v8_lvt
-+ xdut.xoc.xpretr.msky130_fd_pr__pfet_01v8_lvt xdut.xpa.xpairp.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xpa.xpairn.msky130_fd_pr__nfet_01v8_lvt xdut.xpa.xtail.msky130_fd_pr__nfet_01v8_lvt
-+ xload.xpairp.msky130_fd_pr__nfet_01v8_lvt xload.xpairn.msky130_fd_pr__nfet_01v8_lvt
-+ xload.xtail.msky130_fd_pr__nfet_01v8_lvt
-      let margin = abs(@m.{$device}[vds]) - abs(@m.{$device}[vdsat])
+    foreach device pairp.xm.msky130_fd_pr__nfet_01v8_lvt pairn.xm.msky130_fd_pr__nfet_01v8_lvt
++ tail.xm.msky130_fd_pr__nfet_01v8_lvt load_pairp.xm.msky130_fd_pr__nfet_01v8_lvt
++ load_pairn.xm.msky130_fd_pr__nfet_01v8_lvt load_tail.xm.msky130_fd_pr__nfet_01v8_lvt
++ ret_sink.xm.msky130_fd_pr__nfet_01v8_lvt retr_sink.xm.msky130_fd_pr__nfet_01v8_lvt
++ ret_source.xm.msky130_fd_pr__pfet_01v8_lvt retr_source.xm.msky130_fd_pr__pfet_01v8_lvt
+      let margin = abs(@m.xprobe_{$device}[vds]) - abs(@m.xprobe_{$device}[vdsat])
       if margin < $worst
         set worst = "$&margin"
         set tightest = $device

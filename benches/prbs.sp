@@ -1,9 +1,10 @@
 * welkin-rx PRBS7 at 500 Mb/s
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/welkin_rx.spice
 .include benches/supply.inc
 .include benches/load.inc
 .include benches/receiver.inc
+.include benches/probes.inc
 
 * 0 to 40 uA at 0.4 A/W, 20 uA mean before the pattern
 .include benches/prbs7.inc
@@ -12,10 +13,10 @@
 set num_threads=1
 save v(outp) v(outn) v(vdd) vdd#branch
 
-* post-amplifier pair and tail, and those of its copy
-set devices = ( xdut.xpa.xpairp xdut.xpa.xpairn xdut.xpa.xtail xload.xpairp xload.xpairn xload.xtail )
+* probes of the post-amplifier pair and tail, and of its copy
+set devices = ( pairp pairn tail load_pairp load_pairn load_tail )
 foreach device $devices
-  save @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xprobe_{$device}.xm.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe_{$device}.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 end
 
 * run from the settled loop at the mean
@@ -36,7 +37,7 @@ echo "cm_pp_mv = $&cm_pp_mv"
 * smallest Vds - Vdsat of the post-amplifier pair and tail, and of its copy, over the second period
 set worst = 10
 foreach device $devices
-  let margin = @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin = @m.xprobe_{$device}.xm.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xprobe_{$device}.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   meas tran lowest min margin from=256n to=510n
   if lowest < $worst
     set worst = "$&lowest"

@@ -33,7 +33,12 @@ if {[info exists env(SIGNOFF_HEADER)]} {
     set folder [file join $root build trim "${corner}_${temp}C_seed$seed"]
     file mkdir $folder
     set header [file join $folder header.spice]
-    set kit [file join [setting PDK_ROOT /opt/pdk] [setting PDK sky130A]]
+    # Take the kit from the environment, so that a run by hand works wherever it lies
+    if {[setting PDK_ROOT ""] eq ""} {
+        puts stderr "trim: PDK_ROOT is not set; set it to the folder that holds sky130A"
+        exit 2
+    }
+    set kit [file join $env(PDK_ROOT) [setting PDK sky130A]]
     trim::hand_header $header $kit $corner $temp $seed $vdd $res $cap
     set netlist ""
 
@@ -66,17 +71,19 @@ proc offset_at {session vdd code} {
 # Read the controlled sink against the fixed one at the chosen code
 #
 # The loop can add current to in only by turning its sink down, so a part that trims with the
-# sink nearly off has no range left.
+# sink nearly off has no range left. Each sink's current is the voltage on its degeneration
+# resistor over that resistor, and the two are of one width, so the lengths give their ratio.
 proc sink_share {session} {
-    set sinks {controlled xnret fixed xnretr}
-    dict for {name device} $sinks {
-        session::command $session "let $name = @m.xdut.xoc.$device.msky130_fd_pr__nfet_01v8_lvt\[id\]"
-        set current($name) [session::value [session::command $session "print $name"] $name]
+    foreach {name net} {controlled nret_s fixed nretr_s} {
+        session::command $session "let $name = v(xdut.xoc.$net)"
+        set voltage($name) [session::value [session::command $session "print $name"] $name]
     }
-    if {$current(fixed) <= 0} {
+    if {$voltage(fixed) <= 0} {
         error "trim: the fixed return sink carries no current"
     }
-    return [expr {$current(controlled) / $current(fixed)}]
+
+    # fixed over controlled degeneration length
+    return [expr {$voltage(controlled) / $voltage(fixed) * 85.07 / 28.65}]
 }
 
 # Read the offset in the low-gain mode at the chosen code
