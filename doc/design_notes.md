@@ -210,3 +210,29 @@ within 1 % of its new level 5 to 8 us after each change, and never reached a rai
 | On 0 to 1 mA at slow_cold the TIA output ran from 0.02 to 1.62 V and the input rose to 1.48 V (scratch copy of the overload deck), with an lvt gain switch | The switch's source sits at the input's 0.85 V, so with the body effect it ran from 0.34 kOhm at fast_hot to 1.2 kOhm at slow_cold. The low-gain transimpedance spread over 7.3 dB, and the switch turned itself off as the input rose | A native switch of the same capacitance (0.33 to 0.46 kOhm) and a shorter resistor. The spread is 4.3 dB, the input stays within 0.71 to 0.95 V at slow_cold, and the floor eye at fast_hot is 70 mV |
 | A scratch deck for the mode change stopped with "unknown parameter (r)" | ngspice's current source takes no repeat in its PWL, though a voltage source does | The scratch deck repeats the pattern with a voltage source and a transconductance |
 | The planted fault that drives the low-gain filter switch from the complement of `gain_lo` was no longer caught by `lowgain_peaking` (`make check`, faults) | With the drawn core and the post-amplifier's gain near 1.6 the low-gain loop crosses over lower, so the slip lifts the peaking only to 1.80 dB at tt, and it slows the wake to 19.96 us at ff_hot_high, both inside their limits | The fault stays in as a listed miss, and a second slip, the return's series switch on the complement, is caught by `return_sink_range` on every sample |
+
+## Benches on drawn blocks
+
+A block simulated from its extraction has its devices renumbered, so the figures that read a device by name now
+read nets. The post-amplifier's saturation (`prbs`) and the headroom of the post-amplifiers and the return
+(`ac`) come from probes in `benches/probes.inc`. Each probe is a copy of the judged device at its schematic size,
+driven at the device's four terminal nets through unity buffers, so it sits at exactly the device's bias and loads
+nothing. The sink share of the trim search is the ratio of the voltages on the two sinks' degeneration
+resistors times the ratio of their lengths (85.07 over 28.65 um, both 1.41 um wide). The benches then need the
+inner nets `gp`, `gn`, `common` and `tailgate` of the post-amplifier and `nret_s`, `nretr_s`, `nfix_g`,
+`pbias`, `pret_s` and `pretr_s` of the offset loop labelled in their layouts.
+
+Both methods were run on the same sources, every block a schematic, at tt (`signoff sim signoff/welkin_rx.toml
+BENCH --corner tt --schematic` on commit d579915 with the old and the new benches). The extracted comparison
+waits for the blocks to be drawn.
+
+| Figure | Read from the device | Read from nets |
+| --- | --- | --- |
+| `prbs.saturation_mv` | 133.458 | 133.459 |
+| `prbs.cm_pp_mv` | 13.5187 | 13.5191 |
+| `ac.headroom_mv` (dark and 20 uA) | 175.49 to 175.63 | 175.49 to 175.63 |
+| `ac.headroom_mv_lo` | 177.61 to 177.91 | 177.61 to 177.91 |
+| `trim.sink_share`, samples 1, 2 and 3 | 1.008, 0.986, 1.008 | 1.036, 1.019, 1.033 |
+
+The sink share from nets reads about 3 % higher, because the resistors' end resistance and their own mismatch
+are not in the ratio of lengths. The row's limit of 0.25 is unchanged.
