@@ -199,7 +199,8 @@ of CI.
 the model's figures beside the transistors' (about 40 s a corner). `make model` only compiles
 `build/model/welkin_rx.osdi` from `model/welkin_rx.va` with OpenVAF.
 
-`make trim CORNER=ss TEMP=105 SEED=7` runs the production trim search by hand on one mismatch sample and prints
+`make trim CORNER=ss TEMP=105 SEED=7` takes the kit from `PDK_ROOT` and stops with a plain message when it is unset.
+It runs the production trim search by hand on one mismatch sample and prints
 the chosen code and the residual offset. It writes the same model header as the sign-off: the kit's process section
 with mismatch, written out with whole paths, the temperature, the seed, `reltol=1e-4` and `VDD` (1.8 V unless
 given). The passives follow the process as in the sign-off's corners (ss with resistors and capacitors high, ff
@@ -257,7 +258,7 @@ The core (both TIAs with their switched feedback paths and clamps, the photodiod
 cell with its bias and power-down devices, and the inverters' supply feed) is drawn by `layout/core.tcl`, a Magic
 script that places the kit's generated devices and draws the wires between them. The supply feed is a cell of its
 own, drawn by `layout/feed.tcl` and placed above the rest, and both scripts take their drawing procedures from
-`layout/draw.tcl`. You run them with `make core-gds`, which writes `build/layout/core.gds`. The picture is made by
+`layout/draw.tcl`. You run them with `make core-gds` (or `make gds-core`, as any drawn block is built with `make gds-BLOCK`), which writes `build/layout/core.gds`. The picture is made by
 `$PYTHON_EXE scripts/plot_layout.py` from that file.
 
 The inverters sit in the middle, NMOS below PMOS, as four columns in ABBA order (main, replica, replica, main),
@@ -305,6 +306,11 @@ new fault added.
 | The gates of the main side's NC devices wired to their own drains | `tests/faults/nc_gate_on_own_drain.patch` | LVS of the drawn core |
 | The low-gain return's series switch on `ret` driven by the complement of `gain_lo`, so that the large return stays on `in` in the high-gain mode | `tests/faults/lowgain_return_on_complement.patch` | `return_sink_range`: the controlled sink carries 0.10 to 0.14 of the fixed sink's current on all 30 samples |
 | The low-gain filter switch driven by the complement of `gain_lo`, so that the extra filter units hang on `filt` in the high-gain mode and float in the low-gain mode | `tests/faults/lowgain_filter_on_complement.patch` | not caught, a listed miss in `signoff/pending`: the low-gain peaking rises to 1.80 dB at tt against 2 dB and the wake to 19.96 us at ff_hot_high against 20 us, and every row is still met |
+
+Every deck names the kit as `$PDK_ROOT` in its `.lib` line, which ngspice expands, so a deck runs by hand wherever
+the kit lies. The benches read nets, never devices, so that they also run on blocks simulated from their
+extraction (the design notes give both readings at tt). The post-amplifier, the offset loop, the trim DAC, the
+top cell and its LEF are not drawn yet, and `signoff/pending` lists them.
 
 ## Layout of the project
 
