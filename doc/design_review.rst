@@ -226,7 +226,7 @@ Review of the signed-off receiver and of the modes plan
 The signed-off receiver (commit 2387436, extracted core) was read again as netlists and waveforms, and the first
 four cases below were measured there with the sign-off's own decks and start-up settings at the corner named. The
 plan for the two modes and the supply path was then read against the specification and the built circuits, by hand
-calculation from the kit's model cards, which gave the last five cases. No limit was changed.
+calculation from the kit's model cards, which gave the five cases after them. No limit was changed.
 
 .. list-table::
    :header-rows: 1
@@ -295,3 +295,8 @@ calculation from the kit's model cards, which gave the last five cases. No limit
      - Every new device at an input sits behind a small switch or is a small device itself, for 8.2 to 8.5 fF a side,
        the same on ``in`` and ``inr``, and the bandwidth was paid for in the post-amplifier (first case).
      - ``bandwidth_margin`` at ``ff_hot_high``, with the extracted core
+   * - Read against their benches, four README and datasheet statements held only dark, on the trim samples,
+       with ``gain_lo`` low or to 3 mV, yet were written as holding more widely.
+     - moderate
+     - Each names its conditions, and any failing case.
+     - none

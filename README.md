@@ -12,8 +12,8 @@ lifts both of its inputs by a compensated divider to vdd and steers one shared t
 holds at the data rate near the TIA output level.
 
 Two pins set the mode. `gain_lo` switches a second feedback path into both TIAs and a larger return into the
-offset loop, for photocurrents up to 1 mA. `pd` powers the macro down to well under a microampere, holds the
-outputs at a static zero and keeps a lit photodiode's input inside the rails.
+offset loop, for photocurrents up to 1 mA. `pd` powers the macro down to well under a microampere with
+`gain_lo` low, holds the outputs at a static zero and keeps a lit photodiode's input inside the rails.
 
 ```
             ib_nc                                   ib_pa
@@ -71,7 +71,7 @@ as a corner of their own. The offset rows run at the first three.
 | Eye width | at least 0.6 UI | 0.98 | 0.98 | 0.975 | 0.945 |
 | Supply power | at most 20 mW at tt | 8.63 | | | |
 | Supply to differential output, 1 kHz to 1 GHz (own row) | at most -20 dB | -46.7 | -31.3 | -31.3 | -28.7 |
-| Offset after trim, worst sample | within 3 mV | 0.087 | 0.074 | 0.087 | |
+| Offset after trim, worst sample, dark | within 3 mV | 0.087 | 0.074 | 0.087 | |
 | Untrimmed offset sigma over trim reach | at most 0.25 | 0.182 | 0.217 | 0.160 | |
 | Offset sigma before and after trim | reported | 0.95, 0.048 mV | 0.94, 0.041 mV | 0.95, 0.056 mV | |
 | TIA loop phase margin | at least 45 deg | 76.3 | 59.7 | 84.7 | 83.9 |
@@ -140,11 +140,11 @@ eye (52.6 mV against 50 mV, fast and hot at 1.71 V) and the untrimmed offset ove
 | --- | --- | --- | --- |
 | low | low | high gain | every row of the specification, and PRBS7 with no error and an eye at least 0.6 UI wide up to 1 mA at tt and fast_hot and 0.8 mA at slow_cold |
 | high | low | low gain | PRBS7 from 0 to 1 mA on a 0.5 mA mean, and the specification's own 0 to 40 uA with a 50 mV eye, about 1.9 kOhm of differential transimpedance at tt |
-| any | high | powered down | at most 1 uA from vdd at every corner, a static zero on the outputs, the input inside the rails with 1 mA of light |
+| any | high | powered down | at most 1 uA from vdd at every corner with `gain_lo` low (with `gain_lo` high and 1 mA of light it fails that at 105 C), a static zero on the outputs, the input inside the rails with 1 mA of light |
 
 Both pins may change at any time. A `gain_lo` edge settles within 12.5 us and a wake within 12.2 us over the
-four corners. The high-gain mode's largest clean amplitudes come from `make range` on the sources of commit
-4a5fe4c, which stepped PRBS7 from 40 uA to 1 mA: at tt and fast_hot every step was clean (0.63 UI at 1 mA), and at
+four corners, each to within 3 mV of the final differential output, the wake dark. The high-gain mode's largest
+clean amplitudes come from `make range` on the sources of commit 4a5fe4c, which stepped PRBS7 from 40 uA to 1 mA: at tt and fast_hot every step was clean (0.63 UI at 1 mA), and at
 slow_cold the eye closed to 0.59 UI at 1 mA. Past about 250 uA the clamp holds the input, and the eye narrows
 steadily, so the low-gain mode is the one for strong light (0.95 to 0.98 UI at 1 mA). Together the two modes cover photocurrents from the model's sensitivity of 2.15 uA OMA at tt in the
 high-gain mode to 1 mA peak-to-peak in the low-gain mode, a ratio of about 470 (26.7 dB of optical power).

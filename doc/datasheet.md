@@ -22,11 +22,11 @@ MIM capacitors high).
 | Supply | 1.71 to 1.89 V |
 | Temperature | -40 to 105 C |
 | Photodiode | 0.4 A/W, 200 fF junction, current into `in` |
-| Mean photocurrent | 0 to 40 uA in the high-gain mode, up to 0.5 mA in the low-gain mode |
+| Mean photocurrent | 0 to 40 uA in the high-gain mode, up to 0.5 mA in the low-gain mode. The offset after trim is given dark. With a 40 uA mean it fails the 3 mV at 105 C. |
 | Bias references | 10 uA into ib_nc, ib_pa and ib_oc, 1 uA into ib_dac |
 | Load | a copy of the post-amplifier on the output pair, plus the wiring |
 | Supply current | 4.8 mA at tt (8.63 mW), the copy on the bench excluded |
-| Supply current with `pd` high | 0.03 uA at tt, at most 0.8 uA at 105 C, the bias references excluded |
+| Supply current with `pd` high | 0.03 uA at tt, at most 0.8 uA at 105 C, with `gain_lo` low, the bias references excluded |
 
 ## Connecting it
 
@@ -45,7 +45,7 @@ together.
 | --- | --- | --- | --- |
 | low | low | high gain | every row of the specification; PRBS7 without error up to 0.8 mA (`make range`) |
 | high | low | low gain | optical power up to 1 mA of photocurrent on a 0.5 mA mean |
-| any | high | powered down | the macro draws at most 0.8 uA, and the outputs rest at a static zero |
+| any | high | powered down | the macro draws at most 0.8 uA with `gain_lo` low, and the outputs rest at a static zero |
 
 In the low-gain mode each TIA closes a second feedback path, a native switch at its input and about 1.4 kOhm
 with 50 fF across it, and the offset loop switches in a return of 16 degenerated sinks, 20 uA more standing
@@ -63,7 +63,8 @@ path is what the high-gain mode meets with strong light before `gain_lo` rises, 
 from each input to its output clamps the input.
 
 A `gain_lo` edge at the 20 uA mean settles within 7.8 to 12.5 us, a wake from `pd` within 10.9 to 12.2 us, and
-10 us of 1 mA in the high-gain mode is recovered within 7.0 to 8.8 us (the `modechange` and `powerdown` benches).
+10 us of 1 mA in the high-gain mode is recovered within 7.0 to 8.8 us (the `modechange` and `powerdown` benches),
+each to within 3 mV of the final differential output, the wake dark.
 Each is followed by a PRBS7 period without error.
 
 ## Transimpedance
@@ -152,7 +153,8 @@ Dots: the output offset of the extracted core's receiver at 17 codes, from the m
 LSB moves the output offset by 0.13 to 0.21 mV, so codes of +31 and -31 reach about 4 to 6.4 mV either way over
 the corners and mismatch samples (`trim` bench), against an untrimmed offset sigma of 0.94 to 0.95 mV on the ten
 samples. The two signs steer the DAC's current through separate mirrors, so their steps differ by up to 3.5 %.
-After trim every sample lies within 0.09 mV, and the same code leaves the low-gain mode within 0.9 mV.
+After trim every sample lies within 0.09 mV dark, and the same code leaves the low-gain mode within 0.9 mV on the
+trim bench's ten samples at tt, slow_cold and fast_hot. On some other samples, and at ff_hot_high, it exceeds 0.9 mV.
 `make trim` runs the same search as production: it measures codes 0, +31 and -31, then finds the magnitude by
 successive approximation and keeps the nearer of the two codes around zero, in nine operating points. A last
 operating point at the chosen code reads the controlled return sink against the fixed one, and one more reads
